@@ -1,0 +1,28 @@
+* ============================================================================
+* fixture.spice  common testbench fixture around the macro
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* ripple_v, ripple_start, clock_low and clock_high come from the deck
+vsupply    vdd 0 dc {vdd} sin({vdd} {ripple_v} 1meg {ripple_start})
+vdigital   dvdd 0 dc {dvdd}
+
+* ----------------------------------------------------------------------------
+* Transducer shunt, clock, reference current and voltage
+* ----------------------------------------------------------------------------
+ctransducer inp inn 5p
+vclock     clock_source 0 pulse({clock_low} {clock_high} 10n 0.2n 0.2n 24.8n 50n)
+rclock     clock_source clk 50
+ireference 0 iref 20u
+rshunt     iref 0 1meg
+vreference reference_source 0 0.65
+rreference reference_source vref 100
+
+* ----------------------------------------------------------------------------
+* Loads and macro
+* ----------------------------------------------------------------------------
+cloadp     outp 0 2p
+cloadn     outn 0 2p
+xdut       inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler

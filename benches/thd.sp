@@ -1,0 +1,61 @@
+thd testbench of nitcurrentsampler
+* ============================================================================
+* thd.sp  wake-up by the sequencer, then a full-scale coherent tone
+* ============================================================================
+
+.include ../spice/nitcurrentsampler.spice
+.param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
+.include fixture.spice
+.param wait_code=0
+.include sequencer.spice
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+* 2.1875 MHz is bin 7 of 64 samples at 20 MS/s. The tone starts at 1 us, and
+* the record starts 8 samples later at the falling edge of 1435.1 ns.
+.param tone_start=1u
+itransducer inn inp sin(0 40u 2.1875meg {tone_start})
+venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(clk) v(sample_en) v(bias_en) v(ready) i(vsupply) v(vdd)
+
+.control
+set num_threads=1
+tran 0.1n 4620n
+
+* woken by the sequencer
+meas tran clock_high max v(clk)
+let threshold = clock_high / 2
+set clock_threshold = "$&threshold"
+meas tran bias_on when v(bias_en)=threshold rise=1
+meas tran sample_on when v(sample_en)=threshold rise=1
+meas tran ready_on when v(ready)=threshold rise=1
+
+* power over the record
+meas tran supply_current avg i(vsupply) from=1435n to=4600n
+meas tran supply_voltage avg v(vdd) from=1435n to=4600n
+let power = -1e3 * supply_current * supply_voltage
+echo "power_mw = $&power"
+
+* record for the spectrum and the sample fit
+* linearize opens a new plot, so every scalar above is read before it
+linearize
+let vclk = v(clk)
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt vclk vdiff
+
+echo "amplitude_a 40e-6" > thd_params.txt
+echo "frequency_hz 2.1875e6" >> thd_params.txt
+echo "phase_rad -13.744467859455344" >> thd_params.txt
+echo "skip 28" >> thd_params.txt
+echo "count 64" >> thd_params.txt
+echo "early_s 15e-9" >> thd_params.txt
+echo "late_s 23.75e-9" >> thd_params.txt
+echo "clock_threshold_v $clock_threshold" >> thd_params.txt
+echo "tone_bin 7" >> thd_params.txt
+.endc
+.end

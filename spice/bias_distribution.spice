@@ -1,0 +1,68 @@
+* ============================================================================
+* bias_distribution.spice  bias lines from the bench reference current
+* ============================================================================
+
+.subckt bias_distribution iref bias_en vbp vbn vb3 vtail vout vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable buffer
+* ----------------------------------------------------------------------------
+xbuf1p enable_b bias_en vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbuf1n enable_b bias_en vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbuf2p enable enable_b vdd vdd sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbuf2n enable enable_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ----------------------------------------------------------------------------
+* Reference diode
+* ----------------------------------------------------------------------------
+* two 4u/2u fingers at 20 uA, every sink repeats this finger
+xnref  vbn vbn refs vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* footer replica, always on so the bench current still reaches vss in
+* power-down and every sink footer sees the same drop
+xnreff refs vdd vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 1 kOhm from the pin filters bench noise with the vbn gate load
+xriso  iref vbn vss rppd w=1u l=3.6u
+
+* ----------------------------------------------------------------------------
+* vbp leg
+* ----------------------------------------------------------------------------
+xnbp   vbp vbn bps vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xnbpf  bps enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* one 20u/2u finger at 20 uA, 1/18 of the top source
+xpbp   bpd vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* M3 density under the diode holds bpd at the input node voltage, so the top
+* source copies at its own Vsd of 0.30 V
+xpbpc  vbp vb3 bpd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpubp  vbp enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbp   vdd vbp cap_cmim w=20u l=20u
+
+* ----------------------------------------------------------------------------
+* vb3 leg
+* ----------------------------------------------------------------------------
+* 20 uA through 15 kOhm places the input node 0.30 V below vdd
+xnb3   vb3 vbn b3s vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xnb3f  b3s enable vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xr3    vdd b3r vss rppd w=1u l=57.4u
+* M3 replica at the same current density, one 5u finger
+xpb3   vb3 vb3 b3r vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpub3  vb3 enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcb3   vdd vb3 cap_cmim w=20u l=20u
+
+* ----------------------------------------------------------------------------
+* TIA bias legs
+* ----------------------------------------------------------------------------
+xptl   vtail vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* 4u/1u diodes, the unit of the amplifier sinks
+xntl   vtail vtail tls vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xntlf  tls enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+xpot   vout vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xnot   vout vout ots vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnotf  ots enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* wire load estimate
+cwbn   vbn vss 50f
+cwbp   vbp vss 50f
+cwb3   vb3 vss 50f
+
+.ends bias_distribution

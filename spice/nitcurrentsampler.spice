@@ -1,0 +1,33 @@
+* ============================================================================
+* nitcurrentsampler.spice  analog top of the current sampler
+* ============================================================================
+
+.subckt nitcurrentsampler inp inn outp outn vref iref clk bias_en sample_en vdd vss
+
+* ----------------------------------------------------------------------------
+* Bias and clock
+* ----------------------------------------------------------------------------
+xbias  iref bias_en vbp vbn vb3 vtail vout vdd vss bias_distribution
+xclock clk sample_en bias_en track vdd vss clock_driver
+
+* ----------------------------------------------------------------------------
+* Input stages
+* ----------------------------------------------------------------------------
+xinp   inp gate_p vbp vbn vb3 bias_en vdd vss input_stage
+xinn   inn gate_n vbp vbn vb3 bias_en vdd vss input_stage
+
+* ----------------------------------------------------------------------------
+* Sampled mirror
+* ----------------------------------------------------------------------------
+* x_out joins x_in here, so a stability testbench can open the replica loop
+xcore  inp inn gate_p gate_n sum_p sum_n track vb3 vbn bias_en
++      x_p x_p x_n x_n vdd vss sampled_mirror
+
+* ----------------------------------------------------------------------------
+* Transimpedance amplifiers
+* ----------------------------------------------------------------------------
+* Side p current leaves through outn, so outp - outn = 2 R_F i.
+xtiap  sum_p outn outn vref vtail vout bias_en vdd vss tia
+xtian  sum_n outp outp vref vtail vout bias_en vdd vss tia
+
+.ends nitcurrentsampler
