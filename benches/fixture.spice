@@ -21,8 +21,7 @@ vreference reference_source 0 0.65
 rreference reference_source vref 100
 
 * ----------------------------------------------------------------------------
-* Loads and macro
+* Loads
 * ----------------------------------------------------------------------------
 cloadp     outp 0 2p
 cloadn     outn 0 2p
-xdut       inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler

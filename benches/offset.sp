@@ -6,6 +6,7 @@ offset testbench of nitcurrentsampler
 .include ../spice/nitcurrentsampler.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
+xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 .include static_enables.spice
 
 * zero input, then +20 uA from 420 ns

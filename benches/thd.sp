@@ -6,6 +6,7 @@ thd testbench of nitcurrentsampler
 .include ../spice/nitcurrentsampler.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
+xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 .param wait_code=0
 .include sequencer.spice
 

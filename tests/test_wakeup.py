@@ -1,0 +1,127 @@
+# ============================================================================
+# test_wakeup.py  wake-up time and the noise post script
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from measurement import MeasurementError
+from measurement.wakeup import TRAILING, settled_index, wakeup_time
+from test_post import run, write_table
+
+PERIOD    = 50e-9
+LATE      = 23.75e-9
+THRESHOLD = 0.6
+STEP      = 0.1e-9
+
+
+def record(settle_start, tau, sample_on, ready_on, final=0.2, stop=3e-6):
+    """Clock falling at 35 ns + k 50 ns, output settling exponentially."""
+    t = np.arange(0, stop, STEP)
+    phase = np.mod(t - 10e-9, PERIOD)
+    clock = np.where((phase > 0) & (phase < 25e-9), 1.2, 0.0)
+    v = np.where(t < settle_start, 0.0,
+                 final * (1 - np.exp(-np.clip(t - settle_start, 0, None) / tau)))
+    sample = np.where(t > sample_on, 1.2, 0.0)
+    ready = np.where(t > ready_on, 1.2, 0.0)
+    return t, v, clock, sample, ready
+
+
+def expected_read(settle_start, tau, sample_on, final=0.2, fraction=0.01, ratio=2):
+    tolerance = fraction * final * ratio
+    k = 0
+    while True:
+        read = 35e-9 + k * PERIOD + LATE
+        if read > sample_on + LATE and 35e-9 + k * PERIOD > sample_on:
+            error = final * math.exp(-(read - settle_start) / tau) if read > settle_start else final
+            if error <= tolerance:
+                return read
+        k += 1
+
+
+def test_exponential_settling_read_time():
+    t, v, clock, sample, ready = record(200e-9, 100e-9, 600e-9, 2.5e-6)
+    time, status = wakeup_time(t, v, clock, sample, ready, THRESHOLD, LATE, 100e-9, 2)
+    assert status == "settled"
+    assert time == pytest.approx(expected_read(200e-9, 100e-9, 600e-9) - 100e-9, abs=0.5e-9)
+
+
+def test_holds_before_sample_enable_do_not_count():
+    t, v, clock, sample, ready = record(100e-9, 10e-9, 1.0e-6, 2.5e-6)
+    time, status = wakeup_time(t, v, clock, sample, ready, THRESHOLD, LATE, 100e-9, 2)
+    assert status == "settled"
+    assert time > 1.0e-6 - 100e-9
+    assert time < 1.0e-6 - 100e-9 + PERIOD + LATE
+
+
+def test_ready_before_settling_gives_run_length():
+    t, v, clock, sample, ready = record(200e-9, 200e-9, 600e-9, 700e-9)
+    time, status = wakeup_time(t, v, clock, sample, ready, THRESHOLD, LATE, 100e-9, 2)
+    assert status.startswith("ready rises")
+    assert time == pytest.approx(t[-1] - 100e-9)
+
+
+def test_no_sample_enable_gives_run_length():
+    t, v, clock, sample, ready = record(200e-9, 50e-9, 5e-6, 5e-6)
+    time, status = wakeup_time(t, v, clock, sample, ready, THRESHOLD, LATE, 100e-9, 2)
+    assert status == "sample_en never rises"
+    assert time == pytest.approx(t[-1] - 100e-9)
+
+
+def test_settled_index_takes_the_last_excursion():
+    good = [1.0] * (TRAILING + 5)
+    values = [5.0] + good[:3] + [5.0] + good
+    assert settled_index(values, 0.1) == 5
+    values = [5.0, 1.0] + good
+    assert settled_index(values, 0.1) == 1
+
+
+def test_settled_index_needs_trailing_samples():
+    values = [5.0] * (TRAILING + 3) + [1.0] * (TRAILING - 1)
+    assert settled_index(values, 0.1) is None
+
+
+def test_settled_index_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        settled_index([1.0] * TRAILING + [float("nan")] * 3, 0.1)
+    with pytest.raises(MeasurementError):
+        settled_index([1.0] * (TRAILING + 2), 0.0)
+
+
+def test_post_wakeup_reads_its_files(tmp_path):
+    t, v, clock, sample, ready = record(200e-9, 100e-9, 600e-9, 2.5e-6)
+    write_table(tmp_path / "wakeup.txt",
+                {"time": t, "vclk": clock, "vdiff": v, "vsample": sample, "vready": ready})
+    (tmp_path / "wakeup_params.txt").write_text(
+        "enable_time_s 100e-9\nlate_s 23.75e-9\nclock_threshold_v 0.6\nfull_scale_ratio 2\n")
+    result, figures = run("post_wakeup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = (expected_read(200e-9, 100e-9, 600e-9) - 100e-9) * 1e9
+    assert figures["wakeup_ns"] == pytest.approx(expected, abs=0.5)
+
+
+def test_post_wakeup_fails_without_its_record(tmp_path):
+    (tmp_path / "wakeup_params.txt").write_text(
+        "enable_time_s 100e-9\nlate_s 23.75e-9\nclock_threshold_v 0.6\nfull_scale_ratio 2\n")
+    result, _ = run("post_wakeup", tmp_path)
+    assert result.returncode == 1
+    assert "wakeup.txt" in result.stderr
+
+
+def test_post_noise_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "noise_values.txt").write_text("inoise_a 30e-9\ngm2_s 1e-3\nc_hold_f 1e-12\n")
+    result, figures = run("post_noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    sampled = 1e-6 * 1.380649e-23 * 300.15 / 1e-12 / 2
+    assert figures["noise_ua"] == pytest.approx(math.sqrt(900e-18 + sampled) * 1e6, rel=1e-4)
+
+
+def test_post_noise_needs_a_temperature(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    (tmp_path / "noise_values.txt").write_text("inoise_a 30e-9\ngm2_s 1e-3\nc_hold_f 1e-12\n")
+    result, _ = run("post_noise", tmp_path)
+    assert result.returncode == 1
+    assert "SIGNOFF_TEMP" in result.stderr
