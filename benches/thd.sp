@@ -8,6 +8,7 @@ thd testbench of nitcurrentsampler
 .include fixture.spice
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 .param wait_code=0
+.include ../spice/wakeup_sequencer_cosim.spice
 .include sequencer.spice
 
 * ----------------------------------------------------------------------------
@@ -24,6 +25,8 @@ venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
 
 .control
 set num_threads=1
+setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
+shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
 tran 0.1n 4620n
 
 * woken by the sequencer

@@ -1,0 +1,62 @@
+# ============================================================================
+# Makefile  build, testbenches and sign-off of nitcurrentsampler
+# ============================================================================
+
+PYTHON         ?= python3
+SIGNOFF        ?= signoff
+CONFIG         := signoff/nitcurrentsampler.toml
+SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+COSIM          := build/cosim/wakeup_sequencer.vvp
+
+.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry clean
+
+all: cosim
+
+# ----------------------------------------------------------------------------
+# Sequencer for ngspice co-simulation
+# ----------------------------------------------------------------------------
+# -s names the top, because the bridge drives the first top-level module, and
+# -l keeps unused kit cells from becoming extra tops.
+cosim: $(COSIM)
+
+$(COSIM): rtl/wakeup_sequencer.sv $(SG13G2_VERILOG)/sg13g2_stdcell.v $(SG13G2_VERILOG)/sg13g2_udp.v
+	mkdir -p $(@D)
+	iverilog -g2012 -s wakeup_sequencer -o $@ rtl/wakeup_sequencer.sv \
+	  -l $(SG13G2_VERILOG)/sg13g2_udp.v -l $(SG13G2_VERILOG)/sg13g2_stdcell.v \
+	  2> $(@D)/wakeup_sequencer.log || { cat $(@D)/wakeup_sequencer.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# gm/ID tables
+# ----------------------------------------------------------------------------
+sizing:
+	$(PYTHON) -m sizing.gmid_tables
+	$(PYTHON) -m sizing.gmid_tables --summary
+
+# ----------------------------------------------------------------------------
+# Main job and tests
+# ----------------------------------------------------------------------------
+thd: cosim
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+test: pytest signoff
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+# Ripple at tt on a copy whose side p M5 is 2% wider, to show that the ripple
+# figure moves with a mismatch between the sides.
+ripple-asymmetry: cosim
+	rm -rf build/asymmetry && mkdir -p build/asymmetry
+	git archive HEAD | tar -x -C build/asymmetry
+	cd build/asymmetry && patch -p1 < ../../tests/cases/m5_asymmetry.patch
+	cd build/asymmetry && $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples 0 \
+	  | tee ../ripple_asymmetry.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+wakeup testbench of nitcurrentsampler
+* ============================================================================
+* wakeup.sp  enable to a settled held output, sequencer acting
+* ============================================================================
+
+.include ../spice/nitcurrentsampler.spice
+.param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
+.include fixture.spice
+xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
+.param wait_code=0
+.include ../spice/wakeup_sequencer_cosim.spice
+.include sequencer.spice
+
+* Half-scale DC input from the enable edge. wait_cycles is 0, the datasheet
+* setting, so the sequencer's own minimum wait alone sets the timing.
+itransducer inn inp pwl(0 0 100n 0 100.2n 20u)
+venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(clk) v(sample_en) v(ready)
+
+.control
+set num_threads=1
+setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
+shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
+tran 0.1n 2600n
+
+meas tran clock_high max v(clk)
+let threshold = clock_high / 2
+set clock_threshold = "$&threshold"
+
+linearize
+let vclk = v(clk)
+let vdiff = v(outp) - v(outn)
+let vsample = v(sample_en)
+let vready = v(ready)
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt vclk vdiff vsample vready
+
+echo "enable_time_s 100.1e-9" > wakeup_params.txt
+echo "late_s 23.75e-9" >> wakeup_params.txt
+echo "clock_threshold_v $clock_threshold" >> wakeup_params.txt
+echo "full_scale_ratio 2" >> wakeup_params.txt
+.endc
+.end

@@ -1,0 +1,145 @@
+==============================
+nitcurrentsampler design review
+==============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by readers with no part in it. The
+table below lists each finding with its failing case, its severity, the fix
+that the design carries and the testbench or run that covers it. A finding
+that no run covers yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Small-signal testbenches start from an operating point where the
+       sequencer has seen no clock, so the macro is asleep and the switch open.
+     - serious
+     - The switch is an sg13_lv NMOS with its gate at vdd in track. The noise
+       and loop testbenches drive bias_en, sample_en and clk as static levels,
+       print bias_en and V_H - V_G, and stop without a figure unless the macro
+       is awake with the switch closed.
+     - noise, input_loop, replica_loop and tia_loop testbenches.
+   * - R2
+     - One Tian probe at one gate reads the differential input loop with about
+       half its transducer capacitance and overstates the margin.
+     - serious
+     - Paired probes at both gates, in antiphase and in phase, in track and in
+       hold, at 0 and +-40 uA, with every case printed.
+     - input_loop testbench, and the planted fault small_loop_capacitor (C1 cut
+       to 2 pF), which fails the input_loop_margin row.
+   * - R3
+     - Ripple error and HD2 are zero by symmetry in a nominal run.
+     - serious
+     - The thd, function and ripple rows run 5 fixed-seed mismatch samples at
+       every corner.
+     - thd and ripple testbenches under signoff. A copy with side p's M5 made
+       2% wider is run at tt by ``make ripple-asymmetry`` outside CI.
+   * - R4
+     - input_stage and sampled_mirror had no power-down port.
+     - serious
+     - bias_en is a port of every analog block.
+     - powerdown testbench, which prints V(G), V(H) and V(X) at the end of the
+       power-down interval.
+   * - R5
+     - Power-down current at ff_hot of 0.3 to 2 uA through thin-oxide leakage.
+     - serious
+     - sg13_hv NMOS footers in every ground leg, matched under M1 and M2,
+       PMOS gates pulled to vdd, thick-oxide logic in the clock driver and in
+       every enable buffer.
+     - powerdown testbench at ff_hot, with the vdd current of each block.
+       The run at ff, 85 C and 1.08 V has not been made.
+   * - R6
+     - The sequencer would draw over 1 uA from dvdd with the clock running in
+       power-down.
+     - serious
+     - A latch clock gate (sg13g2_lgcp_1) ahead of the synchroniser.
+     - Not covered yet. The OpenROAD power report of the routed sequencer waits
+       for the flow.
+   * - R7
+     - The wake-up figure could time an output that settles while still
+       tracking.
+     - minor
+     - Only held samples after sample_en count, and a run with none gives the
+       run length.
+     - wakeup testbench and the pytest cases of the wake-up measurement. The
+       planted copy with sample_en tied low is not built yet.
+   * - R8
+     - ready could rise before the bias has settled for a small wait count.
+     - minor
+     - The sequencer waits max(wait_cycles, MIN_WAIT) with MIN_WAIT = 8.
+     - wakeup testbench at wait_cycles = 0 at every corner. The sequencer
+       testbench at w = 0, 1, 8 and 15 is not built yet.
+   * - R9
+     - Budgets used hold-phase capacitances and understated V_G.
+     - minor
+     - Budgets use C_G in track. Operating points at every corner are taken
+       from the blocks.
+     - The DC sweep of i at ss_hot and ss_cold printing every saturation
+       margin has not been made as a testbench.
+   * - R10
+     - The offset budget missed the Ib1 and Ib1r sinks and length mismatch.
+     - minor
+     - Eight current-defining devices a side, each with L of 2 um except M3r.
+     - offset testbench with 30 samples.
+   * - R11
+     - The bias lines need about 330 ns to settle.
+     - minor
+     - MIN_WAIT of 8 cycles (400 ns) after bias_en.
+     - wakeup testbench at every corner.
+   * - R12
+     - The input-loop margin falls at ff_hot in hold with the cmim bcs corner.
+     - minor
+     - C1 of 5.5 pF with gm3 from Ib1 = 240 uA.
+     - input_loop testbench at every corner.
+   * - R13
+     - The common-mode current into each TIA was not budgeted.
+     - minor
+     - J_sub is built from the same sink finger as Ib1 and Ib1r, and the top
+       source copies its diode at its own Vsd.
+     - Still open. The operating-point run at ss_cold prints -20 uA and at
+       ff_hot +24 uA, above the 4 uA budget (see the design notes).
+   * - R14
+     - CI time on 2 cores.
+     - minor
+     - Planted circuit faults aim at the short input_loop testbench.
+     - The time of the whole CI run is stated in the README.
+
+2. Second review cases
+======================
+
+Three more cases were found by reading the plan. Each is listed below with
+what the design does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Result
+     - Covered by
+   * - bias_en arrives at the dvdd level, so vdd high with dvdd low leaves a
+       thin-oxide pull-up half on.
+     - Fixed. Every block buffers bias_en with two thick-oxide inverters on
+       vdd before it drives a footer or a pull-up, and the clock driver is
+       thick-oxide throughout.
+     - The thd and powerdown runs at vdd 1.32 V with dvdd 1.08 V have not
+       been made.
+   * - The macro stays powered when clk stops in the cycle where enable falls.
+     - Fixed. The outputs of the sequencer are masked by the raw enable, so
+       bias_en, sample_en and ready fall with enable without a clock edge.
+     - A co-simulation with the clock stopped was run while the sequencer was
+       written. The sequencer testbench case is listed as pending.
+   * - No check compares ready with the settled output.
+     - Fixed in the testbench. The wakeup testbench runs at wait_cycles = 0
+       at every corner and prints the run length if ready rises before the
+       first settled held sample.
+     - wakeup testbench.
