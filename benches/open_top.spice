@@ -8,16 +8,16 @@
 
 .subckt open_top inp inn outp outn vref iref clk bias_en sample_en vss
 + stage_gate_p mirror_gate_p stage_gate_n mirror_gate_n
-+ x_out_p x_in_p x_out_n x_in_n fb_outn fb_outp
++ x_out_p x_in_p x_out_n x_in_n fb_outn fb_outp trim_out trim_in
 + vdd_bias vdd_clock vdd_input vdd_mirror vdd_tia
 
-xbias  iref bias_en vbp vbn vb3 vtail vout vdd_bias vss bias_distribution
+xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim_out vdd_bias vss bias_distribution
 xclock clk sample_en bias_en track vdd_clock vss clock_driver
 
 xinp   inp stage_gate_p vbp vbn vb3 bias_en vdd_input vss input_stage
 xinn   inn stage_gate_n vbp vbn vb3 bias_en vdd_input vss input_stage
 
-xcore  inp inn mirror_gate_p mirror_gate_n sum_p sum_n track vb3 vbn bias_en
+xcore  inp inn mirror_gate_p mirror_gate_n sum_p sum_n track vb3 vbn trim_in bias_en
 +      x_out_p x_in_p x_out_n x_in_n vdd_mirror vss sampled_mirror
 
 xtiap  sum_p outn fb_outn vref vtail vout bias_en vdd_tia vss tia

@@ -17,7 +17,7 @@ vinput_meter  vdd vdd_input  dc 0
 vmirror_meter vdd vdd_mirror dc 0
 vtia_meter    vdd vdd_tia    dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
-+    gate_p gate_p gate_n gate_n x_p x_p x_n x_n outn outp
++    gate_p gate_p gate_n gate_n x_p x_p x_n x_n outn outp trim trim
 +    vdd_bias vdd_clock vdd_input vdd_mirror vdd_tia open_top
 
 * awake for 1 us, then 10 us in power-down

@@ -12,7 +12,7 @@ replica_loop testbench of nitcurrentsampler
 itransducer inn inp dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
 +    gate_p gate_p gate_n gate_n
-+    x_out_p x_in_p x_n x_n outn outp
++    x_out_p x_in_p x_n x_n outn outp trim trim
 +    vdd vdd vdd vdd vdd open_top
 
 * ----------------------------------------------------------------------------

@@ -4,7 +4,10 @@ tia_loop testbench of nitcurrentsampler
 * ============================================================================
 
 * The probe opens the join of out and fb, so the loop sees its 2 pF load,
-* the feedback network and the summing node as in the macro.
+* the feedback network and the summing node as in the macro. The
+* common-mode loop would otherwise close a second path around the opened
+* amplifier, so its trim line is held at the operating point for AC. It has
+* a testbench of its own with both amplifiers closed.
 
 .include open_top.spice
 .param clock_state=1 ripple_v=0 ripple_start=0
@@ -15,12 +18,14 @@ tia_loop testbench of nitcurrentsampler
 itransducer inn inp dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
 +    gate_p gate_p gate_n gate_n
-+    x_p x_p x_n x_n fb_outn outp
++    x_p x_p x_n x_n fb_outn outp trim_out trim_in
 +    vdd vdd vdd vdd vdd open_top
 
 * ----------------------------------------------------------------------------
 * Tian probe
 * ----------------------------------------------------------------------------
+ltrim  trim_out trim_in 1
+ctrim  trim_in 0 1
 vprobe outn fb_outn dc 0 ac 0
 iprobe 0 outn dc 0 ac 0
 

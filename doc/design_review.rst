@@ -83,8 +83,8 @@ that no run covers yet says so.
      - minor
      - Budgets use C_G in track. Operating points at every corner are taken
        from the blocks.
-     - The DC sweep of i at ss_hot and ss_cold printing every saturation
-       margin has not been made as a testbench.
+     - headroom testbench at every corner, which prints |Vds| - Vdsat of every
+       biased device at 0 and +-40 uA (stretch row headroom).
    * - R10
      - The offset budget missed the Ib1 and Ib1r sinks and length mismatch.
      - minor
@@ -103,10 +103,11 @@ that no run covers yet says so.
    * - R13
      - The common-mode current into each TIA was not budgeted.
      - minor
-     - J_sub is built from the same sink finger as Ib1 and Ib1r, and the top
-       source copies its diode at its own Vsd.
-     - Still open. The operating-point run at ss_cold prints -20 uA and at
-       ff_hot +24 uA, above the 4 uA budget (see the design notes).
+     - J_sub is built from the same sink finger as Ib1 and Ib1r, and a
+       common-mode loop trims the summing-node current (section 3).
+     - headroom testbench at every corner, which prints the current into each
+       summing node and the output levels at 0 and +-40 uA, gated by the
+       project's row common_mode_current at 4 uA.
    * - R14
      - CI time on 2 cores.
      - minor
@@ -131,8 +132,8 @@ what the design does about it.
      - Fixed. Every block buffers bias_en with two thick-oxide inverters on
        vdd before it drives a footer or a pull-up, and the clock driver is
        thick-oxide throughout.
-     - The thd and powerdown runs at vdd 1.32 V with dvdd 1.08 V have not
-       been made.
+     - The project's corner ff_hot_low_logic (ff, 85 C, vdd 1.32 V, dvdd
+       1.08 V), with the rows thd_low_logic and powerdown_low_logic.
    * - The macro stays powered when clk stops in the cycle where enable falls.
      - Fixed. The outputs of the sequencer are masked by the raw enable, so
        bias_en, sample_en and ready fall with enable without a clock edge.
@@ -143,3 +144,44 @@ what the design does about it.
        at every corner and prints the run length if ready rises before the
        first settled held sample.
      - wakeup testbench.
+
+3. Common-mode loop
+===================
+
+The common-mode loop was added after the review, so it changes the
+architecture. It adds the ports outp, outn, vref and trim to
+bias_distribution and trim to sampled_mirror. Its cases below were worked
+through with the method of the review. No reader outside the design has
+reviewed it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Result
+     - Covered by
+   * - At full scale a sensing pair on each output is fully steered and the
+       loop loses its gain.
+     - Found in the first version (40 mV of common-mode drift at +-40 uA).
+       Two resistors now take the mean of the outputs ahead of a single pair.
+     - headroom testbench, output levels at +-40 uA.
+   * - The loop opens a second path around one TIA, so the TIA loop margin
+       is no longer that of the TIA alone.
+     - Found as a margin of 408 deg. The tia_loop testbench holds the trim
+       line for AC, and the phase-margin code refuses a margin outside
+       -180 to 180 deg.
+     - tia_loop and cm_loop testbenches at every corner, and a pytest case.
+   * - The trim sources leave the range of the loop at a corner.
+     - They carry 15 uA at ff_hot and 52 uA at ss_cold with the sensing pair
+       saturated.
+     - headroom testbench at every corner.
+   * - The trim line wakes at vdd, so the trim sources start off and the
+       outputs start high.
+     - The common-mode error at start is the full trim current, about
+       0.15 V on each output at tt. The wakeup figure stays at 558.75 ns
+       at every corner, the first held sample after sample_en.
+     - wakeup testbench at every corner.
+   * - The loop adds a leakage path in power-down.
+     - Its tail has an sg13_hv footer and its PMOS gates go to vdd.
+     - powerdown testbench at ff_hot and ff_hot_low_logic.

@@ -69,7 +69,16 @@ def phase_margin_deg(freq, gain):
     level = np.log(magnitude)
     fraction = level[lower] / (level[lower] - level[upper])
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    return float(180 + phase[lower] + fraction * (phase[upper] - phase[lower]))
+    margin = float(180 + phase[lower] + fraction * (phase[upper] - phase[lower]))
+
+    # The phase of a single loop only falls from its start. A margin above
+    # 180 deg means the phase rose before the crossover, which happens when
+    # the probe opens one loop of several and another still closes around it.
+    if not -180 < margin <= 180:
+        raise MeasurementError(
+            f"phase margin {margin:.1f} deg lies outside -180 to 180 deg: the phase rises "
+            "before the crossover, so the probe does not open a single loop")
+    return margin
 
 
 def worst_margin(cases):

@@ -1,6 +1,5 @@
 // ============================================================================
-// wakeup_sequencer.sv
-// Bias, sample and ready sequencing with clock gating
+// wakeup_sequencer.sv  bias, sample and ready sequencing with clock gating
 // ============================================================================
 
 `timescale 1ns / 1ps

@@ -2,7 +2,7 @@
 * bias_distribution.spice  bias lines from the bench reference current
 * ============================================================================
 
-.subckt bias_distribution iref bias_en vbp vbn vb3 vtail vout vdd vss
+.subckt bias_distribution iref bias_en vbp vbn vb3 vtail vout outp outn vref trim vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable buffer
@@ -39,9 +39,14 @@ xcbp   vdd vbp cap_cmim w=20u l=20u
 * ----------------------------------------------------------------------------
 * vb3 leg
 * ----------------------------------------------------------------------------
+* vb3 sits near 0.2 V at 1.08 V, below the Vdsat of a sink at the vbn
+* density. Its sink copies a diode of eight 4u/2u fingers at 20 uA instead.
+xplo   vblo vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xnlo   vblo vblo los vss sg13_lv_nmos w=32u l=2u ng=8 as=7.12p ad=6.08p ps=43.56u pd=35.04u
+xnlof  los enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=7.12p ad=6.08p ps=43.56u pd=35.04u
 * 20 uA through 15 kOhm places the input node 0.30 V below vdd
-xnb3   vb3 vbn b3s vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xnb3f  b3s enable vss vss sg13_hv_nmos w=10u l=0.45u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xnb3   vb3 vblo b3s vss sg13_lv_nmos w=32u l=2u ng=8 as=7.12p ad=6.08p ps=43.56u pd=35.04u
+xnb3f  b3s enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=7.12p ad=6.08p ps=43.56u pd=35.04u
 xr3    vdd b3r vss rppd w=1u l=57.4u
 * M3 replica at the same current density, one 5u finger
 xpb3   vb3 vb3 b3r vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -59,6 +64,32 @@ xntlf  tls enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u 
 xpot   vout vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xnot   vout vout ots vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnotf  ots enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* ----------------------------------------------------------------------------
+* Common-mode loop
+* ----------------------------------------------------------------------------
+* J is the top source less Ib1, and its error over the corners reaches the
+* summing nodes as common-mode current. A resistor pair takes the mean of
+* the two outputs, and one pair compares it with vref and sets the PMOS trim
+* sources at the summing nodes. A pair on each output would be fully steered
+* by the 0.2 V differential swing and lose its common-mode gain.
+* 52 kOhm each, 4 uA load on a TIA output at full scale
+xrcmp  outp cm vss rppd w=1u l=200u
+xrcmn  outn cm vss rppd w=1u l=200u
+* gm/ID 16 at 10 uA, L 1u as the TIA pair, same input level
+xcms   trim cm   cmt vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcmr   cmm  vref cmt vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* one 4u/1u unit of the TIA sinks, 20 uA
+xcmt   cmt vtail cmf vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcmf   cmf enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* gm/ID 10 at 10 uA, L 2u for output resistance
+xcml   cmm cmm vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcmo   trim cmm vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xpucm  cmm enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* trim sources off in power-down
+xputr  trim enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* dominant pole, to vdd so the trim sources see no supply ripple
+xctr   vdd trim cap_cmim w=52u l=52u
 
 * wire load estimate
 cwbn   vbn vss 50f

@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Bias and clock
 * ----------------------------------------------------------------------------
-xbias  iref bias_en vbp vbn vb3 vtail vout vdd vss bias_distribution
+xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim vdd vss bias_distribution
 xclock clk sample_en bias_en track vdd vss clock_driver
 
 * ----------------------------------------------------------------------------
@@ -20,7 +20,7 @@ xinn   inn gate_n vbp vbn vb3 bias_en vdd vss input_stage
 * Sampled mirror
 * ----------------------------------------------------------------------------
 * x_out joins x_in here, so a stability testbench can open the replica loop
-xcore  inp inn gate_p gate_n sum_p sum_n track vb3 vbn bias_en
+xcore  inp inn gate_p gate_n sum_p sum_n track vb3 vbn trim bias_en
 +      x_p x_p x_n x_n vdd vss sampled_mirror
 
 * ----------------------------------------------------------------------------

@@ -1,6 +1,5 @@
 * ============================================================================
-* wakeup_sequencer_cosim.spice
-* Wake-up sequencer as an Icarus co-simulation
+* wakeup_sequencer_cosim.spice  wake-up sequencer as an Icarus co-simulation
 * ============================================================================
 
 .subckt wakeup_sequencer_cosim clk rst_n enable wait0 wait1 wait2 wait3

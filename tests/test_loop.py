@@ -104,6 +104,13 @@ def test_positive_feedback_raises():
         phase_margin_deg(FREQ, -100 / (1 + 1j * FREQ / 1e3))
 
 
+def test_phase_rising_past_180_raises():
+    # A right-half-plane pole at 100 kHz: |T| falls through 1 at 173 kHz with
+    # the phase 60 deg ahead, as when the opened system is itself unstable.
+    with pytest.raises(MeasurementError, match="outside -180 to 180"):
+        phase_margin_deg(FREQ, 2 / (1 - 1j * FREQ / 1e5))
+
+
 def test_worst_margin_in_both_orders():
     assert worst_margin({"track": 52.0, "hold": 61.0}) == ("track", 52.0)
     assert worst_margin({"hold": 61.0, "track": 52.0}) == ("track", 52.0)
