@@ -42,7 +42,9 @@ that no run covers yet says so.
      - The thd, function and ripple rows run 5 fixed-seed mismatch samples at
        every corner.
      - thd and ripple testbenches under signoff. A copy with side p's M5 made
-       2% wider is run at tt by ``make ripple-asymmetry`` outside CI.
+       2% wider is run at tt by ``make ripple-asymmetry`` outside CI. Its
+       nominal run (signoff sim, schematic) gives 0.0099 uA, against
+       7e-10 uA for the same run without the patch.
    * - R4
      - input_stage and sampled_mirror had no power-down port.
      - serious
