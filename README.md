@@ -54,36 +54,42 @@ All three fall with enable, with or without a clock.
 The table gives every row of the specification and the rows that the
 design adds. Every figure comes from the schematic (no layout is drawn yet),
 simulated in ngspice by `signoff run signoff/nitcurrentsampler.toml`
-(signoff 1.6c) on this tree, the run that `.ci/run` makes. Rows with
+(signoff 1.6c) within `.ci/run` on a clean clone of this design on
+2026-12-24. Rows with
 samples run 5 fixed-seed mismatch samples a corner (offset: 30 at tt), and
 the worst sample is given. Noise is an ngspice estimate, track-mode .noise
 plus the hold capacitor's kT/C.
 
 | Row | Limit | tt | Worst | At |
 |---|---|---|---|---|
-| THD, 2.1875 MHz full scale | ≤ -46 dBc | @THD_TT@ | @THD_W@ | @THD_A@ |
-| Sample error, function_typical and function | ≤ 1 % | @FN_TT@ | @FN_W@ | @FN_A@ |
-| Offset sigma, 30 samples | ≤ 1.5 µA | @OFF_TT@ | | tt |
-| Noise, 0.1 to 10 MHz (estimate) | ≤ 0.15 µA | | @NOISE_W@ | ss_hot |
-| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | @RIP_TT@ | @RIP_W@ | @RIP_A@ |
-| Wake-up | ≤ 1000 ns | @WAKE_TT@ | @WAKE_W@ | @WAKE_A@ |
-| Power-down current | ≤ 0.5 µA | | @PD_W@ | ff_hot |
-| Active power | ≤ 5 mW | @POW_TT@ | | tt |
-| Input loop margin | ≥ 45 deg | @IL_TT@ | @IL_W@ | @IL_A@ |
-| Replica loop margin | ≥ 45 deg | @RL_TT@ | @RL_W@ | @RL_A@ |
-| TIA loop margin | ≥ 45 deg | @TL_TT@ | @TL_W@ | @TL_A@ |
-| Common-mode loop margin (design row) | ≥ 45 deg | @CL_TT@ | @CL_W@ | @CL_A@ |
-| Common-mode current into a TIA (design row) | ≤ 4 µA | @CM_TT@ | @CM_W@ | @CM_A@ |
-| THD, vdd 1.32 V with dvdd 1.08 V (design row) | ≤ -46 dBc | | @THDLL_W@ | ff_hot_low_logic |
-| Power-down current, same supplies (design row) | ≤ 0.5 µA | | @PDLL_W@ | ff_hot_low_logic |
-| Saturation margin (stretch, gates nothing) | ≥ 0 mV | @HR_TT@ | @HR_W@ | @HR_A@ |
+| THD, 2.1875 MHz full scale | ≤ -46 dBc | -58.1 dBc | -52.7 dBc | ss_cold |
+| Sample error, function_typical and function | ≤ 1 % | 0.16 % | 0.33 % | ss_cold |
+| Offset sigma, 30 samples | ≤ 1.5 µA | 1.00 µA | | tt |
+| Noise, 0.1 to 10 MHz (estimate) | ≤ 0.15 µA | | 0.056 µA | ss_hot |
+| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.012 µA | 0.037 µA | ss_cold |
+| Wake-up | ≤ 1000 ns | 559 ns | 559 ns | every corner |
+| Power-down current | ≤ 0.5 µA | | 0.047 µA | ff_hot |
+| Active power | ≤ 5 mW | 3.46 mW | | tt |
+| Input loop margin | ≥ 45 deg | 55.7 deg | 54.3 deg | ff_hot |
+| Replica loop margin | ≥ 45 deg | 74.7 deg | 74.5 deg | ff_hot |
+| TIA loop margin | ≥ 45 deg | 62.7 deg | 56.3 deg | ss_cold |
+| Common-mode loop margin (design row) | ≥ 45 deg | 73.1 deg | 61.5 deg | ss_cold |
+| Common-mode current into a TIA (design row) | ≤ 4 µA | 1.1 µA | 2.4 µA | ff_hot |
+| THD, vdd 1.32 V with dvdd 1.08 V (design row) | ≤ -46 dBc | | -58.1 dBc | ff_hot_low_logic |
+| Power-down current, same supplies (design row) | ≤ 0.5 µA | | 0.047 µA | ff_hot_low_logic |
+| Saturation margin (stretch, gates nothing) | ≥ 0 mV | 34.9 mV | -71.7 mV | ff_hot |
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
 85 C) and ff_hot (1.32 V, 85 C), with the kit's matching resistor and
 capacitor corners. The project adds ff_hot_low_logic, ff_hot with the logic
-supply at 1.08 V. The real-number model, the sequencer's own testbench and
-flow, and the drawn core are not built yet. They stand in signoff/pending
-with every other open item, and CI prints that list.
+supply at 1.08 V.
+
+The saturation margin is below zero at ss_hot (the sink of the vb3 leg) and
+at ff_hot (M3r and the cascode under the vbp diode). Every other row is met
+at those corners, and the item stays open. The real-number model, the
+sequencer's own testbench and flow, and the drawn core are not built yet.
+They stand in signoff/pending with every other open item, and CI prints
+that list.
 
 ## 3. Tools
 
@@ -114,7 +120,7 @@ make test
 ```
 
 `.ci/run` installs the packages, builds the sequencer and runs `make test`.
-The whole CI run took @CI_TIME@ on 8 cores. `make sizing` writes the gm/ID
+The whole CI run took 17 minutes (1001 s) on 8 cores. `make sizing` writes the gm/ID
 tables to build/sizing, and `make ripple-asymmetry` reruns the ripple
 testbench at tt on a copy whose side p M5 is 2 % wider.
 
