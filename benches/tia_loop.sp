@@ -32,62 +32,7 @@ iprobe 0 outn dc 0 ac 0
 .option method=gear reltol=1e-4
 
 .control
-set num_threads=1
-setplot new
-set collector = $curplot
-set columns = ( )
-
-foreach level 0 40 -40
-  set load = zero
-  if $level > 0
-    set load = plus
-  end
-  if $level < 0
-    set load = minus
-  end
-  alter itransducer dc = {$level}e-6
-
-  * awake, and in track with the switch closed
-  op
-  let enable_level = v(bias_en) / v(dvdd)
-  let hold_error = abs(v(xdut.xcore.hold_p) - v(gate_p))
-  echo "$load: bias_en level $&enable_level of dvdd, V_H - V_G $&hold_error V"
-  if enable_level < 0.9
-    echo "error: the macro is not awake at the operating point"
-    quit 1
-  end
-  if hold_error > 1e-3
-    echo "error: the switch is not closed at the operating point"
-    quit 1
-  end
-
-  set name = "track_{$load}"
-  alter iprobe acmag=0
-  alter vprobe acmag=1
-  ac dec 40 10k 10g
-  set voltage_plot = $curplot
-  alter vprobe acmag=0
-  alter iprobe acmag=1
-  ac dec 40 10k 10g
-  set current_plot = $curplot
-
-  setplot $collector
-  let frequency = {$voltage_plot}.frequency
-  let {$name}_v1_re = real({$voltage_plot}.v(outn))
-  let {$name}_v1_im = imag({$voltage_plot}.v(outn))
-  let {$name}_i1_re = real({$voltage_plot}.i(vprobe))
-  let {$name}_i1_im = imag({$voltage_plot}.i(vprobe))
-  let {$name}_v2_re = real({$current_plot}.v(outn))
-  let {$name}_v2_im = imag({$current_plot}.v(outn))
-  let {$name}_i2_re = real({$current_plot}.i(vprobe))
-  let {$name}_i2_im = imag({$current_plot}.i(vprobe))
-  set columns = ( $columns {$name}_v1_re {$name}_v1_im {$name}_i1_re {$name}_i1_im )
-  set columns = ( $columns {$name}_v2_re {$name}_v2_im {$name}_i2_re {$name}_i2_im )
-end
-
-setplot $collector
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt $columns
+set probe_node = outn
 .endc
+.include tian_probe.spice
 .end
