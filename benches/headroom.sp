@@ -6,7 +6,7 @@ headroom testbench of nitcurrentsampler
 * The margin is the model's own |Vds| - Vdsat (PSP vsat). Footers, switches,
 * pull-ups and enable buffers run in triode by design and are left out.
 
-.include ../spice/nitcurrentsampler.spice
+.include macro.spice
 .param ripple_v=0 ripple_start=0 clock_low={dvdd} clock_high={dvdd}
 .include fixture.spice
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
@@ -18,8 +18,8 @@ itransducer inn inp dc 0
 
 .control
 set num_threads=1
-set nmos_devices = ( xinp.xib1 xinn.xib1 xcore.xm1p xcore.xm1n xcore.xm2p xcore.xm2n xcore.xibrp xcore.xibrn xcore.xjsp xcore.xjsn xtiap.xm1 xtiap.xm2 xtiap.xm5 xtiap.xm7 xtian.xm1 xtian.xm2 xtian.xm5 xtian.xm7 xbias.xnbp xbias.xnb3 xbias.xnlo xbias.xcms xbias.xcmr xbias.xcmt )
-set pmos_devices = ( xinp.xtop xinn.xtop xinp.xm3 xinn.xm3 xcore.xm3rp xcore.xm3rn xcore.xm4p xcore.xm4n xcore.xm5p xcore.xm5n xtiap.xm3 xtiap.xm4 xtiap.xm6 xtian.xm3 xtian.xm4 xtian.xm6 xbias.xpbp xbias.xpbpc xbias.xptl xbias.xpot xbias.xplo xcore.xtrp xcore.xtrn xbias.xcml xbias.xcmo )
+set nmos_devices = ( xinp.xib1 xinn.xib1 xcore.xm1p xcore.xm1n xcore.xm2p xcore.xm2n xcore.xibrp xcore.xibrn xout.xjsp xout.xjsn xtiap.xm1 xtiap.xm2 xtiap.xm5 xtiap.xm7 xtian.xm1 xtian.xm2 xtian.xm5 xtian.xm7 xbias.xnbp xbias.xnb3 xbias.xnlo xbias.xcms xbias.xcmr xbias.xcmt )
+set pmos_devices = ( xinp.xtop xinn.xtop xinp.xm3 xinn.xm3 xcore.xm3rp xcore.xm3rn xout.xm4p xout.xm4n xout.xm5p xout.xm5n xtiap.xm3 xtiap.xm4 xtiap.xm6 xtian.xm3 xtian.xm4 xtian.xm6 xbias.xpbp xbias.xpbpc xbias.xptl xbias.xpot xbias.xplo xout.xtrp xout.xtrn xbias.xcml xbias.xcmo )
 let worst = 1e3
 set worst_case = none
 let common_worst = 0
@@ -41,8 +41,8 @@ foreach level -40 0 40
   end
 
   * common-mode current into each summing node, and the output levels
-  let into_p = 1e6 * (@n.xdut.xcore.xm5p.nsg13_lv_pmos[ids] + @n.xdut.xcore.xtrp.nsg13_lv_pmos[ids] - @n.xdut.xcore.xjsp.nsg13_lv_nmos[ids])
-  let into_n = 1e6 * (@n.xdut.xcore.xm5n.nsg13_lv_pmos[ids] + @n.xdut.xcore.xtrn.nsg13_lv_pmos[ids] - @n.xdut.xcore.xjsn.nsg13_lv_nmos[ids])
+  let into_p = 1e6 * (@n.xdut.xout.xm5p.nsg13_lv_pmos[ids] + @n.xdut.xout.xtrp.nsg13_lv_pmos[ids] - @n.xdut.xout.xjsp.nsg13_lv_nmos[ids])
+  let into_n = 1e6 * (@n.xdut.xout.xm5n.nsg13_lv_pmos[ids] + @n.xdut.xout.xtrn.nsg13_lv_pmos[ids] - @n.xdut.xout.xjsn.nsg13_lv_nmos[ids])
   let common = (into_p + into_n) / 2
   echo "at $level uA: into sum_p $&into_p uA, into sum_n $&into_n uA, common mode $&common uA"
   echo "at $level uA: outp $&v(outp) V, outn $&v(outn) V, vref $&v(vref) V"

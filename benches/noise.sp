@@ -7,7 +7,7 @@ noise testbench of nitcurrentsampler
 * track-mode .noise of the whole macro plus the kT/C of the hold node referred
 * through the mirror gm.
 
-.include ../spice/nitcurrentsampler.spice
+.include macro.spice
 .param ripple_v=0 ripple_start=0 clock_low={dvdd} clock_high={dvdd}
 .include fixture.spice
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler

@@ -3,7 +3,7 @@ offset testbench of nitcurrentsampler
 * offset.sp  input-referred offset and transimpedance
 * ============================================================================
 
-.include ../spice/nitcurrentsampler.spice
+.include macro.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler

@@ -17,8 +17,10 @@ xclock clk sample_en bias_en track vdd_clock vss clock_driver
 xinp   inp stage_gate_p vbp vbn vb3 bias_en vdd_input vss input_stage
 xinn   inn stage_gate_n vbp vbn vb3 bias_en vdd_input vss input_stage
 
-xcore  inp inn mirror_gate_p mirror_gate_n sum_p sum_n track vb3 vbn trim_in bias_en
-+      x_out_p x_in_p x_out_n x_in_n vdd_mirror vss sampled_mirror
+xcore  inp inn mirror_gate_p mirror_gate_n c_p c_n x_out_p x_out_n track vb3 vbn
++      enable vdd_mirror vss sampled_mirror
+xout   c_p c_n sum_p sum_n x_in_p x_in_n trim_in vbn bias_en enable vdd_mirror vss
++      mirror_output
 
 xtiap  sum_p outn fb_outn vref vtail vout bias_en vdd_tia vss tia
 xtian  sum_n outp fb_outp vref vtail vout bias_en vdd_tia vss tia

@@ -3,7 +3,7 @@ ripple testbench of nitcurrentsampler
 * ripple.sp  held-output error from 10 mV, 1 MHz on vdd
 * ============================================================================
 
-.include ../spice/nitcurrentsampler.spice
+.include macro.spice
 .param ripple_v=10m ripple_start=100n clock_low=0 clock_high={dvdd}
 .include fixture.spice
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler

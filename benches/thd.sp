@@ -3,7 +3,7 @@ thd testbench of nitcurrentsampler
 * thd.sp  wake-up by the sequencer, then a full-scale coherent tone
 * ============================================================================
 
-.include ../spice/nitcurrentsampler.spice
+.include macro.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler

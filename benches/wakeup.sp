@@ -3,7 +3,7 @@ wakeup testbench of nitcurrentsampler
 * wakeup.sp  enable to a settled held output, sequencer acting
 * ============================================================================
 
-.include ../spice/nitcurrentsampler.spice
+.include macro.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler

@@ -42,4 +42,7 @@ xd1n   track_b track_pre vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=
 xd2p   track track_b vdd vdd sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xd2n   track track_b vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* wire load estimate, the run to the drawn core
+cwt    track vss 15f
+
 .ends clock_driver

@@ -20,8 +20,9 @@ xinn   inn gate_n vbp vbn vb3 bias_en vdd vss input_stage
 * Sampled mirror
 * ----------------------------------------------------------------------------
 * x_out joins x_in here, so a stability testbench can open the replica loop
-xcore  inp inn gate_p gate_n sum_p sum_n track vb3 vbn trim bias_en
-+      x_p x_p x_n x_n vdd vss sampled_mirror
+xcore  inp inn gate_p gate_n c_p c_n x_p x_n track vb3 vbn enable vdd vss
++      sampled_mirror
+xout   c_p c_n sum_p sum_n x_p x_n trim vbn bias_en enable vdd vss mirror_output
 
 * ----------------------------------------------------------------------------
 * Transimpedance amplifiers
