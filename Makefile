@@ -30,7 +30,7 @@ $(COSIM): rtl/wakeup_sequencer.sv $(SG13G2_VERILOG)/sg13g2_stdcell.v $(SG13G2_VE
 # ----------------------------------------------------------------------------
 sizing:
 	$(PYTHON) -m sizing.gmid_tables
-	$(PYTHON) -m sizing.gmid_tables --summary
+	$(PYTHON) -m sizing.lookup --summary
 
 # ----------------------------------------------------------------------------
 # Main job and tests

@@ -26,8 +26,6 @@ CHECK_FREQ   = 1e6
 CHECK_LIMIT  = 0.03
 PARALLEL     = 2
 DECK_TIMEOUT = 600
-SUMMARY_GMID = (8, 12, 16)
-SUMMARY_ID_A = 100e-6
 
 COLUMNS = ("vgs", "id_per_um", "gm_id", "ft_hz", "gds_id", "vth")
 
@@ -218,46 +216,12 @@ def generate(folder):
         raise MeasurementError("sweeps failed:\n" + "\n".join(failures))
 
 
-# ----------------------------------------------------------------------------
-# Summary
-# ----------------------------------------------------------------------------
-
-def summary(folder, corners=None):
-    from .lookup import load_table, operating_point
-
-    chosen = corners or list(CORNERS)
-    head = f"{'device':<14}{'L um':>6}  {'corner':<8}"
-    for target in SUMMARY_GMID:
-        head += f"{f'VGS@{target}':>9}{f'W@{target}':>9}"
-    lines = [f"W in um for {SUMMARY_ID_A * 1e6:g} uA, |VDS| = {VDS_V} V, VGS in V", head]
-    for device, spec in DEVICES.items():
-        for length_um in spec.lengths:
-            for corner in chosen:
-                table = load_table(table_path(folder, device, length_um, corner))
-                row = f"{device:<14}{length_name(length_um):>6}  {corner:<8}"
-                for target in SUMMARY_GMID:
-                    try:
-                        point = operating_point(table, target, SUMMARY_ID_A)
-                        row += f"{point.vgs:>9.3f}{point.width_um:>9.2f}"
-                    except MeasurementError:
-                        row += f"{'-':>9}{'-':>9}"
-                lines.append(row)
-    return "\n".join(lines)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing.gmid_tables")
     parser.add_argument("--out", default=default_folder(), type=Path)
-    parser.add_argument("--summary", action="store_true",
-                        help="print VGS and W per 100 uA from existing tables")
-    parser.add_argument("--corner", action="append", choices=list(CORNERS),
-                        help="limit the summary to these corners")
     args = parser.parse_args(argv)
     try:
-        if args.summary:
-            print(summary(args.out, args.corner))
-        else:
-            generate(args.out)
+        generate(args.out)
     except MeasurementError as error:
         print(f"gmid_tables: {error}", file=sys.stderr)
         return 1

@@ -11,7 +11,10 @@ import numpy as np
 
 from measurement import MeasurementError
 
-from .gmid_tables import COLUMNS, CORNERS, DEVICES, default_folder, table_path
+from .gmid_tables import COLUMNS, CORNERS, DEVICES, VDS_V, default_folder, length_name, table_path
+
+SUMMARY_GMID = (8, 12, 16)
+SUMMARY_ID_A = 100e-6
 
 
 @dataclass
@@ -81,18 +84,55 @@ def _point(table, lower, upper, fraction, drain_current):
 
 
 # ----------------------------------------------------------------------------
+# Summary
+# ----------------------------------------------------------------------------
+
+def summary(folder, corners=None):
+    chosen = corners or list(CORNERS)
+    head = f"{'device':<14}{'L um':>6}  {'corner':<8}"
+    for target in SUMMARY_GMID:
+        head += f"{f'VGS@{target}':>9}{f'W@{target}':>9}"
+    lines = [f"W in um for {SUMMARY_ID_A * 1e6:g} uA, |VDS| = {VDS_V} V, VGS in V", head]
+    for device, spec in DEVICES.items():
+        for length_um in spec.lengths:
+            for corner in chosen:
+                table = load_table(table_path(folder, device, length_um, corner))
+                row = f"{device:<14}{length_name(length_um):>6}  {corner:<8}"
+                for target in SUMMARY_GMID:
+                    try:
+                        point = operating_point(table, target, SUMMARY_ID_A)
+                        row += f"{point.vgs:>9.3f}{point.width_um:>9.2f}"
+                    except MeasurementError:
+                        row += f"{'-':>9}{'-':>9}"
+                lines.append(row)
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing.lookup")
-    parser.add_argument("--device", required=True, choices=list(DEVICES))
-    parser.add_argument("--l", required=True, type=float, help="length in um")
+    parser.add_argument("--summary", action="store_true",
+                        help="print VGS and W per 100 uA at every device, length and corner")
+    parser.add_argument("--device", choices=list(DEVICES))
+    parser.add_argument("--l", type=float, help="length in um")
     parser.add_argument("--corner", default="tt", choices=list(CORNERS))
-    parser.add_argument("--gm-id", required=True, type=float, help="gm/ID in 1/V")
-    parser.add_argument("--id", required=True, type=float, help="drain current in A")
+    parser.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
+    parser.add_argument("--id", type=float, help="drain current in A")
     parser.add_argument("--tables", default=default_folder(), type=Path)
     args = parser.parse_args(argv)
+    if args.summary:
+        try:
+            print(summary(args.tables))
+        except MeasurementError as error:
+            print(f"lookup: {error}", file=sys.stderr)
+            return 1
+        return 0
+    missing = [name for name in ("device", "l", "gm_id", "id") if getattr(args, name) is None]
+    if missing:
+        parser.error("a lookup needs --device, --l, --gm-id and --id")
     try:
         if args.l not in DEVICES[args.device].lengths:
             raise MeasurementError(

@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from measurement import MeasurementError
-from sizing import gmid_tables
+from sizing import gmid_tables, lookup
 from sizing.gmid_tables import COLUMNS, convert, deck_text, kit_folder, run_sweep, table_path
 from sizing.lookup import load_table, operating_point
 
@@ -73,7 +73,7 @@ def test_garbled_table_raises(tmp_path, text):
 
 
 def test_summary_without_tables_fails(tmp_path, capsys):
-    assert gmid_tables.main(["--summary", "--out", str(tmp_path)]) == 1
+    assert lookup.main(["--summary", "--tables", str(tmp_path)]) == 1
     assert "no table" in capsys.readouterr().err
 
 
