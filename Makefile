@@ -8,7 +8,7 @@ CONFIG         := signoff/nitcurrentsampler.toml
 SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp
 
-.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry clean
+.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean
 
 all: cosim
 
@@ -57,6 +57,24 @@ ripple-asymmetry: cosim
 	cd build/asymmetry && patch -p1 < ../../tests/cases/m5_asymmetry.patch
 	cd build/asymmetry && $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples 0 \
 	  | tee ../ripple_asymmetry.log
+
+# Each block's shortest testbenches, and the whole macro, once at the
+# crossings of the specification's ranges. The corners live in records/, so
+# the sign-off configurations do not run them.
+CROSSING_CORNERS := ss_cold,ff_hot_low,ff_cold_high,ss_hot_fast_passives,ff_hot_slow_passives
+CROSSING_BENCHES := headroom input_loop replica_loop tia_loop cm_loop offset wakeup powerdown noise ripple thd
+
+crossings: cosim
+	mkdir -p build
+	$(SIGNOFF) sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 --out build/crossings | tee build/crossings.log
+
+# 30 fixed-seed mismatch samples of the matching-sensitive rows at the slow
+# cold and fast hot corners.
+mismatch: cosim
+	mkdir -p build
+	$(SIGNOFF) sim signoff/nitcurrentsampler.toml thd ripple offset --corner ss_cold,ff_hot \
+	  --samples 30 --out build/mismatch | tee build/mismatch.log
 
 clean:
 	rm -rf build
