@@ -27,6 +27,23 @@ iprobe_p 0 stage_gate_p dc 0 ac 0
 vprobe_n stage_gate_n mirror_gate_n dc 0 ac 0
 iprobe_n 0 stage_gate_n dc 0 ac 0
 
+* ----------------------------------------------------------------------------
+* Hold node level
+* ----------------------------------------------------------------------------
+* With the switch open the hold node floats at DC, and the operating point
+* lands far from the sampled value or fails into a transient one. In hold
+* each hold node is tied to the gate voltage of the track operating point
+* at the same input through 1 MH, which is above 60 GOhm from 10 kHz up. In
+* track the 1e15 Ohm arm leaves the switch alone to set the node. The
+* layout labels hold_p and hold_n, so the ties reach the extracted core too.
+.param hold_tie_ohm={1 + clock_state*1e15}
+vhold_p  hold_level_p 0 dc 0
+rhold_p  hold_level_p hold_tie_p {hold_tie_ohm}
+lhold_p  hold_tie_p xdut.xcore.hold_p 1meg
+vhold_n  hold_level_n 0 dc 0
+rhold_n  hold_level_n hold_tie_n {hold_tie_ohm}
+lhold_n  hold_tie_n xdut.xcore.hold_n 1meg
+
 .option method=gear reltol=1e-4
 
 .control
@@ -34,6 +51,8 @@ set num_threads=1
 setplot new
 set collector = $curplot
 set columns = ( )
+set track_gates_p = ( )
+set track_gates_n = ( )
 
 foreach state 1 0
   alterparam clock_state=$state
@@ -52,21 +71,35 @@ foreach state 1 0
       set load = minus
     end
     alter itransducer dc = {$level}e-6
+    if $state = 0
+      alter vhold_p dc = $track_gates_p[1]
+      alter vhold_n dc = $track_gates_n[1]
+      shift track_gates_p
+      shift track_gates_n
+    end
 
-    * awake, and in track with the switch closed
+    * awake, and each hold node at its gate
     op
     let enable_level = v(bias_en) / v(dvdd)
-    let hold_error = abs(v(xdut.xcore.hold_p) - v(mirror_gate_p))
-    echo "$phase $load: bias_en level $&enable_level of dvdd, V_H - V_G $&hold_error V"
+    let hold_error_p = abs(v(xdut.xcore.hold_p) - v(mirror_gate_p))
+    let hold_error_n = abs(v(xdut.xcore.hold_n) - v(mirror_gate_n))
+    let hold_error = max(hold_error_p, hold_error_n)
+    echo "$phase $load: bias_en level $&enable_level of dvdd, V_H - V_G $&hold_error_p V (p) $&hold_error_n V (n)"
     if enable_level < 0.9
       echo "error: the macro is not awake at the operating point"
       quit 1
     end
+    if hold_error > 1e-3
+      echo "error: the hold node is not at its gate voltage at the operating point"
+      quit 1
+    end
+
+    * track gate voltages in level order, the sampled values of the holds
     if $state = 1
-      if hold_error > 1e-3
-        echo "error: the switch is not closed at the operating point"
-        quit 1
-      end
+      let gate_p = v(mirror_gate_p)
+      let gate_n = v(mirror_gate_n)
+      set track_gates_p = ( $track_gates_p $&gate_p )
+      set track_gates_n = ( $track_gates_n $&gate_n )
     end
 
     * antiphase (dm), then in phase (cm)

@@ -6,6 +6,11 @@ wakeup testbench of nitcurrentsampler
 .include macro.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
+
+* iref_late = 1 holds the reference off until the enable edge, as a
+* chip-level reference switched with enable would
+.param iref_late=0
+.param iref_off={20u*(1-iref_late)}
 xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 .param wait_code=0
 .include ../spice/wakeup_sequencer_cosim.spice
@@ -17,13 +22,16 @@ itransducer inn inp pwl(0 0 100n 0 100.2n 20u)
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) v(clk) v(sample_en) v(ready)
+.save v(outp) v(outn) v(clk) v(sample_en) v(ready) v(iref)
 
 .control
 set num_threads=1
 setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
 shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
 tran 0.1n 2600n
+
+* reference level just before enable
+meas tran iref_before_enable_v find v(iref) at=99n
 
 meas tran clock_high max v(clk)
 let threshold = clock_high / 2

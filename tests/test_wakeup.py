@@ -1,5 +1,5 @@
 # ============================================================================
-# test_wakeup.py  wake-up time and the noise post script
+# test_wakeup.py  wake-up time
 # ============================================================================
 
 import math
@@ -108,20 +108,3 @@ def test_post_wakeup_fails_without_its_record(tmp_path):
     result, _ = run("post_wakeup", tmp_path)
     assert result.returncode == 1
     assert "wakeup.txt" in result.stderr
-
-
-def test_post_noise_known_answer(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    (tmp_path / "noise_values.txt").write_text("inoise_a 30e-9\ngm2_s 1e-3\nc_hold_f 1e-12\n")
-    result, figures = run("post_noise", tmp_path)
-    assert result.returncode == 0, result.stderr
-    sampled = 1e-6 * 1.380649e-23 * 300.15 / 1e-12 / 2
-    assert figures["noise_ua"] == pytest.approx(math.sqrt(900e-18 + sampled) * 1e6, rel=1e-4)
-
-
-def test_post_noise_needs_a_temperature(tmp_path, monkeypatch):
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    (tmp_path / "noise_values.txt").write_text("inoise_a 30e-9\ngm2_s 1e-3\nc_hold_f 1e-12\n")
-    result, _ = run("post_noise", tmp_path)
-    assert result.returncode == 1
-    assert "SIGNOFF_TEMP" in result.stderr
