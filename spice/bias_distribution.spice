@@ -31,25 +31,27 @@ xnbpf  bps enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u 
 * one 20u/2u finger at 20 uA, 1/18 of the top source
 xpbp   bpd vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * M3 density under the diode holds bpd at the input node voltage, so the top
-* source copies at its own Vsd of 0.30 V
-xpbpc  vbp vb3 bpd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* source copies at its own Vsd of 0.30 V. Two 6u/0.3u fingers at 20 uA.
+xpbpc  vbp vb3 bpd vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xpubp  vbp enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbp   vdd vbp cap_cmim w=20u l=20u
 
 * ----------------------------------------------------------------------------
 * vb3 leg
 * ----------------------------------------------------------------------------
-* vb3 sits near 0.2 V at 1.08 V, below the Vdsat of a sink at the vbn
+* vb3 sits near 0.25 V at 1.08 V, too close to the Vdsat of a sink at the vbn
 * density. Its sink copies a diode of eight 4u/2u fingers at 20 uA instead.
 xplo   vblo vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xnlo   vblo vblo los vss sg13_lv_nmos w=32u l=2u ng=8 as=7.12p ad=6.08p ps=43.56u pd=35.04u
-xnlof  los enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=7.12p ad=6.08p ps=43.56u pd=35.04u
-* 20 uA through 15 kOhm places the input node 0.30 V below vdd
-xnb3   vb3 vblo b3s vss sg13_lv_nmos w=32u l=2u ng=8 as=7.12p ad=6.08p ps=43.56u pd=35.04u
-xnb3f  b3s enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=7.12p ad=6.08p ps=43.56u pd=35.04u
-xr3    vdd b3r vss rppd w=1u l=57.4u
-* M3 replica at the same current density, one 5u finger
-xpb3   vb3 vb3 b3r vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xnlo   vblo vblo los vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xnlof  los enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xnb3   vb3 vblo b3s vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xnb3f  b3s enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+* 13 kOhm places the input node 0.30 V below vdd at tt. DIBL at the high
+* drain of the vb3 sink raises its current to 26 uA at ff_hot, and the length
+* centres the drop between the Vdsat of M4 at ss_hot and of M3r at ff_hot.
+xr3    vdd b3r vss rppd w=1u l=50.3u
+* M3 replica at the same current density, two 6u/0.3u fingers at 20 uA
+xpb3   vb3 vb3 b3r vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
 xpub3  vb3 enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb3   vdd vb3 cap_cmim w=20u l=20u
 

@@ -20,8 +20,10 @@ xbuf2n enable enable_b vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=
 * top source J + Ib1 = 360 uA from 17 fingers of the vbp diode, one
 * finger fewer because the diode sits at a lower Vsd and DIBL raises the copy
 xtop   in   vbp vdd vdd sg13_lv_pmos w=340u l=2u ng=17 as=67.6p ad=67.6p ps=366.8u pd=366.8u
-* M3 240 uA, short L for a fast input pole gm3/C_A
-xm3    gate vb3 in  vdd sg13_lv_pmos w=60u l=0.5u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u
+* M3 240 uA, 24 fingers of 6u/0.3u. The low density keeps the Vdsat of M3
+* and its replicas near 0.18 V at ff_hot, and the short L keeps the gate area
+* small for a fast input pole gm3/C_A.
+xm3    gate vb3 in  vdd sg13_lv_pmos w=144u l=0.3u ng=24 as=29.16p ad=27.36p ps=165.72u pd=153.12u
 
 * ----------------------------------------------------------------------------
 * Ib1 sink

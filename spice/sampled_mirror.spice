@@ -26,8 +26,9 @@ xswp   gate_p track hold_p vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.
 * hold capacitor 1 pF, kT/C referred through gm2 about 60 nA
 xchp   hold_p vss cap_cmim w=26u l=26u
 
-* replica of M3 at one fifth of its current, holds c_p at the input node voltage
-xm3rp  x_out_p vb3 c_p vdd sg13_lv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+* replica of M3, six of its 6u/0.3u fingers at a quarter of its current,
+* holds c_p at the input node voltage
+xm3rp  x_out_p vb3 c_p vdd sg13_lv_pmos w=36u l=0.3u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
 * Ib1r 60 uA, 6 fingers of the vbn diode
 xibrp  x_out_p vbn ibrsp vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xibrfp ibrsp enable vss vss sg13_hv_nmos w=24u l=0.45u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
@@ -43,7 +44,7 @@ xf2n   src2n enable vss vss sg13_hv_nmos w=64u l=0.45u ng=8 as=14.56p ad=12.16p 
 xswn   gate_n track hold_n vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xchn   hold_n vss cap_cmim w=26u l=26u
 
-xm3rn  x_out_n vb3 c_n vdd sg13_lv_pmos w=15u l=0.5u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
+xm3rn  x_out_n vb3 c_n vdd sg13_lv_pmos w=36u l=0.3u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u
 xibrn  x_out_n vbn ibrsn vss sg13_lv_nmos w=24u l=2u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xibrfn ibrsn enable vss vss sg13_hv_nmos w=24u l=0.45u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
