@@ -8,7 +8,7 @@ CONFIG         := signoff/nitcurrentsampler.toml
 SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp
 
-.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean
+.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout
 
 all: cosim
 
@@ -24,6 +24,14 @@ $(COSIM): rtl/wakeup_sequencer.sv $(SG13G2_VERILOG)/sg13g2_stdcell.v $(SG13G2_VE
 	iverilog -g2012 -s wakeup_sequencer -o $@ rtl/wakeup_sequencer.sv \
 	  -l $(SG13G2_VERILOG)/sg13g2_udp.v -l $(SG13G2_VERILOG)/sg13g2_stdcell.v \
 	  2> $(@D)/wakeup_sequencer.log || { cat $(@D)/wakeup_sequencer.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+# The target shares its name with the folder, so it is phony and rebuilds the
+# GDS on every call.
+layout:
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/sampled_mirror.py build/gds/sampled_mirror.gds
 
 # ----------------------------------------------------------------------------
 # gm/ID tables
