@@ -5,6 +5,7 @@
 PYTHON         ?= python3
 SIGNOFF        ?= signoff
 CONFIG         := signoff/nitcurrentsampler.toml
+CORE_CONFIG    := signoff/sampled_mirror.toml
 SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp
 
@@ -43,14 +44,15 @@ sizing:
 # ----------------------------------------------------------------------------
 # Main job and tests
 # ----------------------------------------------------------------------------
-thd: cosim
+thd: cosim layout
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 test: pytest signoff
 
@@ -59,9 +61,10 @@ test: pytest signoff
 # ----------------------------------------------------------------------------
 # Ripple at tt on a copy whose side p M5 is 2% wider, to show that the ripple
 # figure moves with a mismatch between the sides.
-ripple-asymmetry: cosim
+ripple-asymmetry: cosim layout
 	rm -rf build/asymmetry && mkdir -p build/asymmetry
 	git archive HEAD | tar -x -C build/asymmetry
+	mkdir -p build/asymmetry/build && cp -r build/gds build/asymmetry/build/
 	cd build/asymmetry && patch -p1 < ../../tests/cases/m5_asymmetry.patch
 	cd build/asymmetry && $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples 0 \
 	  | tee ../ripple_asymmetry.log
@@ -72,14 +75,14 @@ ripple-asymmetry: cosim
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_cold_high,ss_hot_fast_passives,ff_hot_slow_passives
 CROSSING_BENCHES := headroom input_loop replica_loop tia_loop cm_loop offset wakeup powerdown noise ripple thd
 
-crossings: cosim
+crossings: cosim layout
 	mkdir -p build
 	$(SIGNOFF) sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log
 
 # 30 fixed-seed mismatch samples of the matching-sensitive rows at the slow
 # cold and fast hot corners.
-mismatch: cosim
+mismatch: cosim layout
 	mkdir -p build
 	$(SIGNOFF) sim signoff/nitcurrentsampler.toml thd ripple offset --corner ss_cold,ff_hot \
 	  --samples 30 --out build/mismatch | tee build/mismatch.log
