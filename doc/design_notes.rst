@@ -118,15 +118,118 @@ code had returned the figure without complaint. It now refuses a margin
 outside -180 to 180 deg, which only an opened system with a right-half-plane
 pole gives, and a pytest case holds that.
 
-11. Bias sinks below Vdsat at 1.08 V (open)
-===========================================
+11. Bias sinks below Vdsat at 1.08 V
+====================================
 
 The headroom testbench lists every biased device with its |Vds| - Vdsat at
-0 and +-40 uA. Two groups stay below zero. The sink of the vb3 leg sits at
-vb3, about 0.2 V at 1.08 V, and was 80 mV into triode at ss_hot, carrying
-17 uA instead of 20 uA, which raises the input node by about 45 mV. Its
-diode now has eight fingers at 20 uA, a quarter of the vbn density, and the
-figure is -34 mV with 18 uA. The M3-density cascodes (M3r and the one under
-the vbp diode) are 72 mV into triode at ff_hot, because X = vdd - Vsg4 rises
-faster with vdd than vb3 does. The figures of every row at ff_hot are met,
-so both stay open and are printed by the stretch row headroom.
+0 and +-40 uA. In the first circuit two groups stayed below zero. The
+M3-density cascodes (M3r and the one under the vbp diode) were 72 mV into
+triode at ff_hot, because their Vsd is Vsg4 - 0.30 V and Vsg4 is small there.
+The sink of the vb3 leg was 34 mV into triode at ss_hot, because vb3 = V_A -
+Vsg3 fell to 0.13 V.
+
+The M3 family (M3, M3r, the vb3 replica and the cascode under the vbp diode)
+now runs at a quarter of the density in 6u/0.3u fingers of 10 uA. From the
+gm/ID tables at ff_hot this drops Vdsat from 245 to 175 mV and Vsg from 0.53
+to 0.39 V, and vb3 rises to 0.24 V at ss_cold and 0.26 V at ss_hot. The
+gate area per uA stays about the same, and gm3 rises, so the input-loop
+margin grew by about 9 deg at ff_hot.
+
+That left M3r 13.6 mV into triode at ff_hot. The vb3 sink carried 25 uA in
+place of 20 uA there, from DIBL at its high drain, which set vdd - V_C to
+0.345 V. At ff_hot the drop must lie between the Vdsat of M4 (0.27 V) and
+Vsg4 less the Vdsat of M3r (0.33 V), and at ss_hot M4 needs more than
+0.26 V. The vb3 resistor went from 57.4 um to 50.3 um (about 13 kOhm), which
+centres the drop at 0.30 V at tt, 0.27 V at ss_cold, 0.29 V at ss_hot and
+0.33 V at ff_hot. The headroom testbench now reads 51 mV at tt, 52 mV at
+ss_cold, 15 mV at ss_hot and 16 mV at ff_hot (signoff sim, schematic), and
+the row headroom gates at every corner. The error V_C - V_A fell too, from
+29 to 17 mV at ff_hot.
+
+12. Trim range over mismatch
+============================
+
+The trim sources carried 12 uA at ff_hot with 21 J_sub fingers, so a part
+whose vbp leg runs a few uA high against the top sources would drive the
+trim to zero and leave current in the TIAs. J_sub went to 22 fingers. The
+trim now carries 22 uA at ff_hot (17 to 26 uA over 5 samples) and 59 uA at
+ss_cold (53 to 64 uA), and the sensing pair keeps 120 mV of margin at
+ss_cold. The row common_mode_current now runs 5 samples at every corner.
+
+13. Hold-mode operating point of the input loop
+===============================================
+
+In the hold cases of input_loop the hold node floated at DC. At ss_cold the
+operating point put V_H 0.35, 0.38 and 0.10 V away from V_G at 0, +40 and
+-40 uA, every stepping method failed, and ngspice fell back to a transient
+operating point for every hold case. Each hold node is now tied to the track
+gate voltage at the same input level through 1 MH, which is open from
+10 kHz up, and the testbench refuses a figure unless |V_H - V_G| stays below
+1 mV in hold as in track. The margins moved by 0.02 deg at most, and no
+small-signal testbench needs the transient fallback.
+
+Two ngspice control-language traps were met on the way. A variable name
+built as $name_{$load} does not expand, so the track levels are kept in a
+list and taken with shift. A test of a string variable with if never takes
+the branch, so loops that select a case are numeric.
+
+14. Hold capacitance read from devices
+======================================
+
+The noise testbench read the hold capacitance from the parameters of the
+cap_cmim and M2 inside the sampled mirror, and the headroom testbench read
+M1, M2, M3r and Ib1r the same way. Extraction renumbers the devices of the
+drawn core, so these reads would find nothing. The noise testbench now
+measures the hold capacitance with an AC current into each hold node with
+the switch open (1.975 pF at tt, within 0.9 % of the parameter sum). The
+headroom testbench judges M3r and Ib1r on shadow copies in the testbench,
+whose terminals follow the core's nets through unity-gain sources. A first
+version took the Vdsat of M3, which has the same finger, and read 8 mV too
+high at ff_hot, because M3r runs 12 % above the density of M3. The shadow
+reads 21.4 mV, as the schematic device does.
+
+15. Drawn core
+==============
+
+The first DRC run of the drawn core reported two Metal1 area errors (M1.d)
+at the switch gates, where the contact and Via1 left 0.29 by 0.21 um of
+Metal1. A 0.6 by 0.21 um pad was added. The first extraction gave 7.2 fF
+from hold_p to gate_p, because the gate and hold lines ran side by side in
+the channel between the memory rows and on their risers. The gate moves
+during hold, so this coupling would carry the signal into the held node.
+Two vss lines now shield the channel, and the enable riser sits between the
+gate and hold risers. The coupling fell to 1.1 fF, and the THD at tt on the
+extracted core moved from -61.12 to -61.10 dBc with the sample error from
+0.106 to 0.092 %.
+
+16. Planted input-loop fault no longer caught
+=============================================
+
+With the faster M3, the planted copy with C1 cut to 2 pF kept 48.9 deg at
+ff_hot and 49.9 deg at tt, so the fault no longer failed the row. C1 at
+2 pF is now a stable loop, and the design stays as it is. The planted slip
+is now a decimal slip in the size of C1 (6.05 um in place of 60.5 um), which
+gives 32 to 37 deg at the four corners.
+
+17. Row parameter not seen by signoff
+=====================================
+
+The wake-up with the reference off until enable is the wakeup testbench
+with the parameter iref_late set by its row. signoff refused the row because
+the deck wrote the parameter inside an expression with spaces, which its
+scan of the deck does not read as a use. The expression is now written
+without spaces.
+
+18. Headroom with the passives against the transistors (open)
+==============================================================
+
+``make crossings`` ran every short testbench at the corners that pair ff
+transistors with the wcs resistor and ss transistors with the bcs resistor.
+The headroom testbench read -32.9 mV (M3r) and -20.7 mV (M4) there, while
+every other row held (corner record, section 3). The drop vdd - V_A is
+20 uA through the rppd resistor of the vb3 leg, so it moves 10 % with the
+resistor corner apart from the transistors, and the window between the
+Vdsat of M4 and Vsg4 less the Vdsat of M3r is only about 57 mV wide at
+ff_hot. rppd already has the kit's narrowest spread. A vb3 reference that
+tracks the M4 gate voltage would remove the dependence and is not built, so
+the case stands in the pending list with both figures.

@@ -34,8 +34,10 @@ that no run covers yet says so.
      - serious
      - Paired probes at both gates, in antiphase and in phase, in track and in
        hold, at 0 and +-40 uA, with every case printed.
-     - input_loop testbench, and the planted fault small_loop_capacitor (C1 cut
-       to 2 pF), which fails the input_loop_margin row.
+     - input_loop testbench, and the planted fault loop_capacitor_decimal_slip
+       (C1 drawn 6.05 um square in place of 60.5 um), which fails the
+       input_loop_margin row. C1 cut to 2 pF, the first planted case, now
+       keeps 48.9 deg at ff_hot with the faster M3 and no longer fails.
    * - R3
      - Ripple error and HD2 are zero by symmetry in a nominal run.
      - serious
@@ -57,8 +59,8 @@ that no run covers yet says so.
      - sg13_hv NMOS footers in every ground leg, matched under M1 and M2,
        PMOS gates pulled to vdd, thick-oxide logic in the clock driver and in
        every enable buffer.
-     - powerdown testbench at ff_hot, with the vdd current of each block.
-       The run at ff, 85 C and 1.08 V has not been made.
+     - powerdown testbench at ff_hot, with the vdd current of each block,
+       and at ff, 85 C and 1.08 V by ``make crossings`` (corner record).
    * - R6
      - The sequencer would draw over 1 uA from dvdd with the clock running in
        power-down.
@@ -86,7 +88,7 @@ that no run covers yet says so.
      - Budgets use C_G in track. Operating points at every corner are taken
        from the blocks.
      - headroom testbench at every corner, which prints |Vds| - Vdsat of every
-       biased device at 0 and +-40 uA (stretch row headroom).
+       biased device at 0 and +-40 uA, gated by the project's row headroom.
    * - R10
      - The offset budget missed the Ib1 and Ib1r sinks and length mismatch.
      - minor
@@ -107,9 +109,9 @@ that no run covers yet says so.
      - minor
      - J_sub is built from the same sink finger as Ib1 and Ib1r, and a
        common-mode loop trims the summing-node current (section 3).
-     - headroom testbench at every corner, which prints the current into each
-       summing node and the output levels at 0 and +-40 uA, gated by the
-       project's row common_mode_current at 4 uA.
+     - headroom testbench at every corner with 5 mismatch samples, which
+       prints the current into each summing node and the output levels at 0
+       and +-40 uA, gated by the project's row common_mode_current at 4 uA.
    * - R14
      - CI time on 2 cores.
      - minor
@@ -187,3 +189,118 @@ reviewed it yet.
    * - The loop adds a leakage path in power-down.
      - Its tail has an sg13_hv footer and its PMOS gates go to vdd.
      - powerdown testbench at ff_hot and ff_hot_low_logic.
+
+4. Review of the first circuit
+==============================
+
+The landed netlists, testbenches and CI logs of the first whole circuit were
+read, and one reader with no part in the design reviewed the circuit and the
+common-mode loop. No serious fault was found. The cases and what the design
+now does about each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - M3r and the cascode under the vbp diode sat 72 mV into triode at
+       ff_hot, and the vb3 sink 34 mV at ss_hot, so V_C differed from V_A
+       and the copy was not exact there.
+     - minor
+     - The M3 family runs at a quarter of the density in 6u/0.3u fingers,
+       and the vb3 resistor centres vdd - V_A between the Vdsat of M4 at
+       ss_hot and of M3r at ff_hot (design notes, section 11).
+     - headroom testbench at every corner, now gated by the project's row
+       headroom at 0 mV. The core's M3r and Ib1r are judged on shadow
+       copies, because extraction renumbers the core's devices.
+   * - C2
+     - The trim sources carried 15 uA at ff_hot, so a part whose vbp leg
+       runs two sigma high saturates the common-mode loop.
+     - minor
+     - J_sub has 22 fingers, which leaves about 22 uA of trim at ff_hot.
+     - headroom testbench with 5 mismatch samples at every corner, gated by
+       the project's row common_mode_current.
+   * - C3
+     - G is sampled with the input-loop bandwidth, so its noise folds into
+       0 to 10 MHz in full, while the row integrates 0.1 to 10 MHz.
+     - minor
+     - The specification's row stays as defined. The project's row
+       noise_sampled adds the full-band track noise of the hold nodes
+       through gm2 and takes kT/C at the best-case capacitor corner.
+     - noise testbench at ss_hot, rows noise and noise_sampled.
+   * - C4
+     - The iref leg stays on in power-down, so the power-down figure leaves
+       out 20 uA that a chip-level reference would draw. A reference
+       switched with enable would have to charge the sink gates at wake-up.
+     - minor
+     - The pin table states that iref comes from outside vdd and stays on.
+       The wake-up was also run with iref off until the enable edge, and it
+       is unchanged, because the reference diode charges vbn before bias_en
+       rises.
+     - The project's row wakeup_iref at every corner.
+   * - C5
+     - In the hold cases of input_loop the hold node floated at DC, the
+       operating point failed, and ngspice fell back to a transient one.
+     - minor
+     - Each hold node is tied to its sampled level through 1 MH for the AC
+       run, and the testbench refuses a figure unless |V_H - V_G| < 1 mV.
+     - input_loop testbench at every corner.
+   * - C6
+     - At a restart after a stopped clock, bias_state can fall on the same
+       gated edge on which enable_sync rises, so bias_en can pulse.
+     - minor
+     - Not fixed yet.
+     - Not covered yet. It waits for the sequencer testbench.
+
+5. Repartition of the sampled mirror
+====================================
+
+The drawn core holds the devices that must match across the sides: M1 and
+M2 with their footer pair, both switches, both hold capacitors and both
+replicas M3r with their sinks. M4, M5, J_sub, the trim sources, C_X, the
+pull-ups and the enable buffer moved to the schematic leaf mirror_output,
+and the top netlist joins the two at c_p, c_n and enable. This changes the
+architecture, so its cases were worked through with the method of the
+review. It has not been read by a reader outside the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Result
+     - Covered by
+   * - The enable of the core's footers now crosses a block boundary, and
+       one buffer in mirror_output drives the footers of both leaves.
+     - The buffer drives the same gates as before the split, so the footer
+       edge is unchanged. The wake-up reads 558.75 ns at tt, as before.
+     - wakeup testbench at every corner.
+   * - The load gates X are pulled up in mirror_output while their drivers
+       M3r sit in the core. In power-down M3r must not hold X low.
+     - M3r has its gate at vb3, which goes to vdd in power-down, and the
+       pull-ups reach X through the top join. The power-down current at
+       ff_hot read 0.048 uA on the schematic right after the split.
+     - powerdown testbench at ff_hot and ff_hot_low_logic.
+   * - The drawn leaf is the LVS reference, so an estimated wire capacitor
+       in it would be an ideal element that the layout lacks.
+     - The leaf holds devices only. The wire estimates of c_p, c_n and
+       enable stand in mirror_output, the one of track in clock_driver, and
+       the hold nodes carry their extracted wiring.
+     - lvs check of the drawn configuration.
+   * - Testbenches that read device parameters inside the core (the
+       headroom margins of M1, M2, M3r and the sinks, the hold capacitance
+       of the noise estimate) would find no such device once the core is
+       extracted, because extraction renumbers devices.
+     - Those testbenches now work from the core's nets. The headroom
+       testbench judges M3r and Ib1r on shadow copies whose terminals follow
+       the core's nets, and M2 by its drain-to-gate voltage. The noise
+       testbench measures the hold capacitance with an AC current.
+     - headroom and noise testbenches on the extracted core.
+   * - The record patch that widens one M5 named the old leaf.
+     - The patch now applies to mirror_output.
+     - make ripple-asymmetry.

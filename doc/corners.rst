@@ -1,0 +1,100 @@
+===============================
+nitcurrentsampler corner record
+===============================
+
+1. Runs
+=======
+
+Two records were run outside CI on commit f3b5ff4, with the sampled mirror
+simulated from its extracted layout and every other block as a schematic.
+``make crossings`` runs each block's short testbenches, the ripple and the
+THD testbench once, without mismatch, at the crossings of the specification's
+ranges (records/crossings.toml). ``make mismatch`` runs the thd, ripple and
+offset testbenches with 30 fixed-seed mismatch samples at ss_cold and
+ff_hot. Both used signoff 1.6c on 8 cores, and took 13 and 58 minutes.
+
+The crossing corners are listed below. Slow and cold is the corner ss_cold
+of the specification itself.
+
+=====================  =======  ========  ========  ==============
+Corner                 MOS      vdd (V)   T (C)     R and C corner
+=====================  =======  ========  ========  ==============
+ss_cold                ss       1.08      -20       wcs
+ff_hot_low             ff       1.08      85        bcs
+ff_cold_high           ff       1.32      -20       bcs
+ss_hot_fast_passives   ss       1.08      85        bcs
+ff_hot_slow_passives   ff       1.32      85        wcs
+=====================  =======  ========  ========  ==============
+
+2. Crossings
+============
+
+The table below gives each figure at each crossing, from ``make crossings``.
+Noise figures are ngspice estimates. The offset and ripple figures are
+nominal runs, so they show only the extracted layout's own asymmetry.
+
+=========================  =========  ==========  ==========  ==========  ==========  ==========
+Figure                     Limit      ss_cold     ff_hot      ff_cold     ss_hot      ff_hot
+                                                  _low        _high       _fast       _slow
+                                                                          _passives   _passives
+=========================  =========  ==========  ==========  ==========  ==========  ==========
+thd (dBc)                  <= -46     -55.8       -56.3       -67.5       -56.9       -59.4
+sample error (%)           <= 1       0.185       0.157       0.045       0.149       0.119
+ripple error (uA)          <= 0.4     0.00003     0.00003     0.00001     0.00004     0.00002
+offset (uA)                           0.0002      0.0002      0.0003      0.0002      0.0002
+noise (uA)                 <= 0.15    0.058       0.062       0.070       0.057       0.063
+noise_sampled (uA)         <= 0.15    0.092       0.102       0.122       0.091       0.103
+wakeup (ns)                <= 1000    558.75      558.75      558.75      558.75      558.75
+wakeup_iref (ns)           <= 1000    558.75      558.75      558.75      558.75      558.75
+powerdown current (uA)     <= 0.5     0.0023      0.041       0.0052      0.0028      0.050
+input loop margin (deg)    >= 45      68.9        65.8        59.5        68.7        66.3
+replica loop margin (deg)  >= 45      77.4        76.4        75.5        76.9        76.7
+TIA loop margin (deg)      >= 45      56.6        64.1        56.6        64.3        62.2
+cm loop margin (deg)       >= 45      59.4        75.7        75.3        75.4        75.8
+headroom (mV)              >= 0       51.9        2.3         78.1        -20.7       -32.9
+=========================  =========  ==========  ==========  ==========  ==========  ==========
+
+Every row holds at every crossing except headroom at the two corners that
+set the passives against the transistors. The power-down run at ff, 85 C and
+1.08 V (ff_hot_low) reads 0.041 uA.
+
+3. Headroom with the passives against the transistors
+=====================================================
+
+The input node sits vdd - V_A below the supply, and that drop is 20 uA from
+the vbp mirror chain through the rppd resistor of the vb3 leg. The drop
+therefore follows the resistor corner, which spreads 10 % either way apart
+from the MOS corner. It must lie above the Vdsat of M4 and below Vsg4 less
+the Vdsat of M3r, a window about 57 mV wide at ff_hot. With ff transistors
+and the wcs resistor the drop grows, and M3r sits 32.9 mV into triode at
++-40 uA (the vbp-diode cascode 21.5 mV). With ss transistors and the bcs
+resistor the drop shrinks, and M4 sits 20.7 mV into triode at +-40 uA. At
+both corners THD, the sample error and every margin still hold, so the copy
+error that the triode devices add stays small in the figures.
+
+A resistor of another kind does not help, because rppd already has the
+kit's narrowest spread. The fix is a drop that tracks the transistors, for
+example a vb3 reference taken from a replica of the M4 gate voltage, and it
+is not built. The case stands in signoff/pending as
+headroom_passive_crossings with both figures.
+
+4. Mismatch
+===========
+
+The table below gives the worst of 30 fixed-seed mismatch samples at each
+corner, from ``make mismatch``. Every sample of every row holds.
+
+==========================  =========  ============  ============
+Figure                      Limit      ss_cold       ff_hot
+==========================  =========  ============  ============
+thd (dBc), worst            <= -46     -54.80        -59.42
+thd (dBc), best             <= -46     -56.95        -62.27
+sample error (%), worst     <= 1       0.233         0.118
+ripple error (uA), worst    <= 0.4     0.051         0.0070
+offset sigma (uA)           <= 1.5     1.31          1.27
+active power (mW), worst               3.02          4.13
+==========================  =========  ============  ============
+
+The THD stretch of -54 dBc, which the specification sets at typical, would
+also hold at ss_cold on every sample. The offset limit is the specification's
+at typical, and the sigma at these two corners is given for comparison.
