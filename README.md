@@ -175,8 +175,8 @@ make test
 ```
 
 `.ci/run` installs the packages, builds the sequencer and the layout, and
-runs `make test`. The whole CI run took 31 minutes (1877 s) on 8 cores, of which the
-models configuration took 27 minutes.
+runs `make test`. The whole CI run took 31 minutes (1877 s) on 8 cores, of
+which the models configuration took 27 minutes.
 
 The targets below write records outside CI.
 
