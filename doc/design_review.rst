@@ -45,8 +45,9 @@ that no run covers yet says so.
        every corner.
      - thd and ripple testbenches under signoff. A copy with side p's M5 made
        2% wider is run at tt by ``make ripple-asymmetry`` outside CI. Its
-       nominal run (signoff sim, schematic) gives 0.0099 uA, against
-       7e-10 uA for the same run without the patch.
+       nominal run (signoff sim, core extracted, commit e0f02e2) gives
+       0.0099 uA, against 2.4e-5 uA for the same run without the patch,
+       which is the extracted layout's own asymmetry.
    * - R4
      - input_stage and sampled_mirror had no power-down port.
      - serious
