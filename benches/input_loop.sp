@@ -30,19 +30,8 @@ iprobe_n 0 stage_gate_n dc 0 ac 0
 * ----------------------------------------------------------------------------
 * Hold node level
 * ----------------------------------------------------------------------------
-* With the switch open the hold node floats at DC, and the operating point
-* lands far from the sampled value or fails into a transient one. In hold
-* each hold node is tied to the gate voltage of the track operating point
-* at the same input through 1 MH, which is above 60 GOhm from 10 kHz up. In
-* track the 1e15 Ohm arm leaves the switch alone to set the node. The
-* layout labels hold_p and hold_n, so the ties reach the extracted core too.
-.param hold_tie_ohm={1 + clock_state*1e15}
-vhold_p  hold_level_p 0 dc 0
-rhold_p  hold_level_p hold_tie_p {hold_tie_ohm}
-lhold_p  hold_tie_p xdut.xcore.hold_p 1meg
-vhold_n  hold_level_n 0 dc 0
-rhold_n  hold_level_n hold_tie_n {hold_tie_ohm}
-lhold_n  hold_tie_n xdut.xcore.hold_n 1meg
+* each hold node at the track gate voltage of the same input level
+.include hold_tie.spice
 
 .option method=gear reltol=1e-4
 

@@ -22,17 +22,9 @@ itransducer inn inp dc 0 ac 1
 * ----------------------------------------------------------------------------
 * Hold node level and capacitance probes
 * ----------------------------------------------------------------------------
-* In hold each hold node is tied to its track gate voltage through 1 MH,
-* above 6 TOhm at the 1 MHz of the capacitance run. In track the 1e15 Ohm
-* arm leaves the switch alone to set the node. The layout labels hold_p and
-* hold_n, so the ties and probes reach the extracted core too.
-.param hold_tie_ohm={1 + clock_state*1e15}
-vhold_p  hold_level_p 0 dc 0
-rhold_p  hold_level_p hold_tie_p {hold_tie_ohm}
-lhold_p  hold_tie_p xdut.xcore.hold_p 1meg
-vhold_n  hold_level_n 0 dc 0
-rhold_n  hold_level_n hold_tie_n {hold_tie_ohm}
-lhold_n  hold_tie_n xdut.xcore.hold_n 1meg
+* each hold node at its track gate voltage, 1 MH being above 6 TOhm at the
+* 1 MHz of the capacitance run
+.include hold_tie.spice
 iprobe_p 0 xdut.xcore.hold_p dc 0 ac 0
 iprobe_n 0 xdut.xcore.hold_n dc 0 ac 0
 

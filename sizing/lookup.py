@@ -118,26 +118,26 @@ def main(argv=None):
                         help="print VGS and W per 100 uA at every device, length and corner")
     parser.add_argument("--device", choices=list(DEVICES))
     parser.add_argument("--l", type=float, help="length in um")
-    parser.add_argument("--corner", default="tt", choices=list(CORNERS))
+    parser.add_argument("--corner", choices=list(CORNERS),
+                        help="corner of a lookup (default tt), or the one corner of the summary")
     parser.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
     parser.add_argument("--id", type=float, help="drain current in A")
     parser.add_argument("--tables", default=default_folder(), type=Path)
     args = parser.parse_args(argv)
     if args.summary:
         try:
-            print(summary(args.tables))
+            print(summary(args.tables, [args.corner] if args.corner else None))
         except MeasurementError as error:
             print(f"lookup: {error}", file=sys.stderr)
             return 1
         return 0
-    missing = [name for name in ("device", "l", "gm_id", "id") if getattr(args, name) is None]
-    if missing:
+    if None in (args.device, args.l, args.gm_id, args.id):
         parser.error("a lookup needs --device, --l, --gm-id and --id")
     try:
         if args.l not in DEVICES[args.device].lengths:
             raise MeasurementError(
                 f"no table for L = {args.l} um; lengths are {DEVICES[args.device].lengths}")
-        table = load_table(table_path(args.tables, args.device, args.l, args.corner))
+        table = load_table(table_path(args.tables, args.device, args.l, args.corner or "tt"))
         point = operating_point(table, args.gm_id, args.id)
     except MeasurementError as error:
         print(f"lookup: {error}", file=sys.stderr)

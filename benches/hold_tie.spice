@@ -1,0 +1,18 @@
+* ============================================================================
+* hold_tie.spice  hold nodes tied to their sampled level in hold
+* ============================================================================
+
+* With the switch open the hold node floats at DC, and the operating point
+* lands far from the sampled value or fails into a transient one. In hold
+* (clock_state = 0) each hold node is tied to the level that the deck sets on
+* vhold_p and vhold_n through 1 MH, above 60 GOhm from 10 kHz up. In track the
+* 1e15 Ohm arm leaves the switch alone to set the node. The layout labels
+* hold_p and hold_n, so the ties reach the extracted core too.
+
+.param hold_tie_ohm={1 + clock_state*1e15}
+vhold_p  hold_level_p 0 dc 0
+rhold_p  hold_level_p hold_tie_p {hold_tie_ohm}
+lhold_p  hold_tie_p xdut.xcore.hold_p 1meg
+vhold_n  hold_level_n 0 dc 0
+rhold_n  hold_level_n hold_tie_n {hold_tie_ohm}
+lhold_n  hold_tie_n xdut.xcore.hold_n 1meg
