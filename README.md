@@ -85,7 +85,7 @@ design adds. Every figure comes from ngspice with the sampled mirror
 simulated from its extracted layout (capacitance only) and every other block
 as a schematic. The runs are `signoff run signoff/nitcurrentsampler.toml`
 and `signoff run signoff/sampled_mirror.toml` (signoff 1.6c) within `.ci/run`
-on a clean clone of commit fbc1d3c, on 2026-12-25. Rows with samples run 5
+on a clean clone of commit 38bc239, on 2026-12-25. Rows with samples run 5
 fixed-seed mismatch samples a corner (offset: 30 at tt), and the worst sample
 is given.
 
@@ -175,8 +175,8 @@ make test
 ```
 
 `.ci/run` installs the packages, builds the sequencer and the layout, and
-runs `make test`. The whole CI run took 31 minutes (1877 s) on 8 cores, of
-which the models configuration took 27 minutes.
+runs `make test`. The whole CI run took 25 minutes (1496 s) on 8 cores, of
+which the models configuration took 21 minutes.
 
 The targets below write records outside CI.
 
