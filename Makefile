@@ -9,7 +9,8 @@ CORE_CONFIG    := signoff/sampled_mirror.toml
 SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp
 
-.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout
+.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout \
+        sequencer-bench sequencer-flow model-records model-typical
 
 all: cosim
 

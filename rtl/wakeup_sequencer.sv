@@ -29,6 +29,7 @@ module wakeup_sequencer #(
     logic                   sync_clear_n;
     logic                   enable_meta;
     logic                   enable_sync;
+    logic                   enable_settled;
     logic                   bias_state;
     logic                   sample_state;
     logic                   ready_arm;
@@ -66,11 +67,13 @@ module wakeup_sequencer #(
 
     always_ff @(posedge gated_clock or negedge sync_clear_n) begin
         if (!sync_clear_n) begin
-            enable_meta <= 1'b0;
-            enable_sync <= 1'b0;
+            enable_meta    <= 1'b0;
+            enable_sync    <= 1'b0;
+            enable_settled <= 1'b0;
         end else begin
-            enable_meta <= 1'b1;
-            enable_sync <= enable_meta;
+            enable_meta    <= 1'b1;
+            enable_sync    <= enable_meta;
+            enable_settled <= enable_sync;
         end
     end
 
@@ -111,10 +114,11 @@ module wakeup_sequencer #(
     // Outputs
     // ------------------------------------------------------------------------
 
-    // The raw enable drops the outputs even when clk has stopped, and the
-    // synchronised enable keeps state left over from a stopped clock hidden
-    // until the first two cycles of a restart have cleared it.
-    assign output_mask = enable & enable_sync;
+    // The raw enable drops the outputs even when clk has stopped. State left
+    // over from a stopped clock is cleared on the two restart edges that see
+    // enable_sync low, and bias_state can still fall on the edge where
+    // enable_sync rises, so the mask opens one stage later to avoid a runt.
+    assign output_mask = enable & enable_settled;
 
     assign bias_en   = bias_state   & output_mask;
     assign sample_en = sample_state & output_mask;
