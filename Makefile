@@ -10,7 +10,7 @@ SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp
 
 .PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout \
-        sequencer-bench sequencer-flow model-records model-typical
+        sequencer-bench sequencer-flow model-records model-typical plots
 
 all: cosim
 
@@ -28,6 +28,37 @@ $(COSIM): rtl/wakeup_sequencer.sv $(SG13G2_VERILOG)/sg13g2_stdcell.v $(SG13G2_VE
 	  2> $(@D)/wakeup_sequencer.log || { cat $(@D)/wakeup_sequencer.log; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Sequencer testbenches in Icarus
+# ----------------------------------------------------------------------------
+# A run that stops before its figure line fails the target, so a time-out
+# or a crash never reads as a pass.
+LOGIC_DIR   := $(or $(SIGNOFF_DIR),build/logic)
+LOGIC_CELLS := -l $(SG13G2_VERILOG)/sg13g2_udp.v -l $(SG13G2_VERILOG)/sg13g2_stdcell.v
+
+# $(call logic_bench,top,sources,figure)
+define logic_bench
+	iverilog -g2012 -I rtl -s $(1) -o $(LOGIC_DIR)/$(1).vvp benches/logic/$(1).sv $(2) $(LOGIC_CELLS) \
+	  2> $(LOGIC_DIR)/$(1).build.log || { cat $(LOGIC_DIR)/$(1).build.log; exit 1; }
+	vvp -n $(LOGIC_DIR)/$(1).vvp > $(LOGIC_DIR)/$(1).log 2>&1 || { cat $(LOGIC_DIR)/$(1).log; exit 1; }
+	cat $(LOGIC_DIR)/$(1).log
+	test "$$(grep -Ec '^$(3) = [0-9]+$$' $(LOGIC_DIR)/$(1).log)" = 1 \
+	  || { echo "$(1): no single $(3) line" >&2; exit 1; }
+endef
+
+sequencer-bench:
+	mkdir -p $(LOGIC_DIR)
+	$(call logic_bench,sequencer_tb,rtl/wakeup_sequencer.sv rtl/nitcurrentsampler_model.sv,failures)
+	$(call logic_bench,sequencer_reset_tb,rtl/wakeup_sequencer.sv,unknown_outputs)
+
+# ----------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+# The script starts afresh in build/flow on every call and prints only the
+# figures on stdout.
+sequencer-flow:
+	PYTHON=$(PYTHON) bash flow/run.sh
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 # The target shares its name with the folder, so it is phony and rebuilds the
@@ -41,6 +72,25 @@ layout:
 sizing:
 	$(PYTHON) -m sizing.gmid_tables
 	$(PYTHON) -m sizing.lookup --summary
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# model-typical runs the model testbench at tt and keeps its parameter set
+# as the model's defaults, which the sequencer testbench and the records use.
+model-typical: cosim layout
+	rm -rf build/model_typical
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_typical
+	cp build/model_typical/spec/model/tt/model/nitcurrentsampler_model_tt.svh rtl/
+
+model-records:
+	$(PYTHON) -m measurement.model_records build/model_records records/model_records.csv
+
+# Datasheet curves from a thd and a wakeup run at tt and the model records.
+plots: cosim layout
+	rm -rf build/plots
+	$(SIGNOFF) sim $(CONFIG) thd wakeup --corner tt --samples 0 --out build/plots
+	$(PYTHON) doc/plots.py build/plots records/model_records.csv doc
 
 # ----------------------------------------------------------------------------
 # Main job and tests

@@ -233,3 +233,46 @@ Vdsat of M4 and Vsg4 less the Vdsat of M3r is only about 57 mV wide at
 ff_hot. rppd already has the kit's narrowest spread. A vb3 reference that
 tracks the M4 gate voltage would remove the dependence and is not built, so
 the case stands in the pending list with both figures.
+
+19. Track operating point at +40 uA in the model's block run
+============================================================
+
+The dynamics run of the model takes an operating point at -40, 0 and
++40 uA in track and in hold. With the shared hold-node tie, whose track arm
+is 1e15 Ohm in series with 1 MH, the operating point at +40 uA failed after
+gmin and source stepping, and from scratch as well. The same deck without
+the tie converged at every level, so the conditioning of the tie was the
+cause. The run now carries its own tie with a 1 GOhm track arm, which moves
+V_H by under 1 uV through the closed switch. The levels are taken from -40
+up, as in the headroom testbench.
+
+20. Output lag read through the common-mode loop
+================================================
+
+The first hold-node probe drove a current into one hold node at a time.
+outn then moved by about half of R_F gm2 (3.6 V/V against 7.1 V/V), with
+the common-mode loop taking the rest, and the lag from hold node to output
+read as a phase lead of -1.3 ns. The probe now drives both hold nodes in
+antiphase, and the lag is read from the differential output, 4.4 ns at tt.
+
+21. Model fits with raw powers of amperes
+=========================================
+
+The first fit of the output against the copied current put x^4 and x^5
+columns of 1e-18 and 1e-22 into one least-squares solve, which dropped both
+terms. Each column is now scaled to unit size before the solve and the
+coefficients are scaled back. The gate law then fits the DC sweep within
+5 nA over +-48 uA.
+
+22. Short wait at a restart after a stopped clock
+=================================================
+
+The output mask was moved to a third synchroniser stage, enable_settled, so
+that a restart after a stopped clock gives no runt on bias_en. The
+self-checking sequencer testbench then found sample_en one cycle early after
+such a restart when the clock had stopped with ready high, for example 9
+cycles after bias_en with wait_cycles at 10. In that state bias_state stays
+set through both clearing edges of the restart, so the counter already
+counted on the edge on which the mask opened. The counter and the sample_en
+compare now wait for enable_settled as well, which leaves the timing of a
+fresh start as it was, and the testbench reads 0 failures.

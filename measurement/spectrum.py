@@ -79,3 +79,15 @@ def thd_dbc(samples, tone_bin):
     # ratio is floored rather than taking the logarithm of zero.
     ratio = sum(amplitude[b] ** 2 for b in bins) / amplitude[tone_bin] ** 2
     return float(10 * np.log10(max(ratio, 10 ** (FLOOR_DBC / 10))))
+
+
+def sfdr_db(samples, tone_bin):
+    """Fundamental over the largest other bin, DC excluded, in dB."""
+    record = _record(samples)
+    tone_bin = _check_bin(record.size, tone_bin)
+    amplitude = _amplitudes(record)
+    others = np.delete(amplitude[1:], tone_bin - 1)
+    if not amplitude[tone_bin] > np.max(others):
+        raise MeasurementError(f"bin {tone_bin} is not the largest non-DC bin")
+    spur = max(float(np.max(others)), amplitude[tone_bin] * 10 ** (FLOOR_DBC / 20))
+    return float(20 * np.log10(amplitude[tone_bin] / spur))

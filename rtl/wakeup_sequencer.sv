@@ -86,7 +86,9 @@ module wakeup_sequencer #(
     assign next_count = count + 1'b1;
 
     // rst_n needs no synchroniser, since after reset only enable_meta can
-    // see D differ from Q.
+    // see D differ from Q. The count waits for the open mask, because a
+    // restart after a stopped clock can leave bias_state set through both
+    // clearing edges, and the wait must still run in full from bias_en.
     always_ff @(posedge gated_clock or negedge rst_n) begin
         if (!rst_n) begin
             bias_state   <= 1'b0;
@@ -96,10 +98,10 @@ module wakeup_sequencer #(
             count        <= '0;
         end else if (enable_sync) begin
             bias_state   <= 1'b1;
-            sample_state <= sample_state | (bias_state & (next_count >= target));
+            sample_state <= sample_state | (bias_state & enable_settled & (next_count >= target));
             ready_arm    <= sample_state;
             ready_state  <= ready_arm;
-            if (bias_state && !sample_state)
+            if (bias_state && enable_settled && !sample_state)
                 count <= next_count;
         end else begin
             bias_state   <= bias_state & sample_state;

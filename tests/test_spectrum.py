@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measurement import MeasurementError
-from measurement.spectrum import folded_bin, thd_dbc, tone_amplitude
+from measurement.spectrum import folded_bin, sfdr_db, thd_dbc, tone_amplitude
 
 N    = 64
 TONE = 7
@@ -73,3 +73,29 @@ def test_tone_amplitude_is_peak():
 def test_tone_amplitude_rejects_dc_nyquist_and_odd_bins(bin_index):
     with pytest.raises(MeasurementError):
         tone_amplitude(tone(2, n=40), bin_index)
+
+
+# ----------------------------------------------------------------------------
+# SFDR
+# ----------------------------------------------------------------------------
+
+def test_sfdr_reads_the_largest_spur():
+    n = 4096
+    record = tone(449, n=n) + dbc(-70) * tone(1347 - 1024, n=n) + dbc(-80) * tone(900, n=n)
+    assert sfdr_db(record, 449) == pytest.approx(70.0, abs=0.01)
+
+
+def test_sfdr_takes_the_larger_spur_in_either_order():
+    first = tone(7) + dbc(-60) * tone(21) + dbc(-75) * tone(13)
+    second = tone(7) + dbc(-75) * tone(21) + dbc(-60) * tone(13)
+    assert sfdr_db(first, 7) == pytest.approx(60.0, abs=0.01)
+    assert sfdr_db(second, 7) == pytest.approx(60.0, abs=0.01)
+
+
+def test_sfdr_ignores_dc():
+    assert sfdr_db(tone(7) + 0.5, 7) > 200
+
+
+def test_sfdr_spur_above_tone_raises():
+    with pytest.raises(MeasurementError):
+        sfdr_db(tone(7, 0.1) + tone(9), 7)

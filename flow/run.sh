@@ -1,0 +1,90 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh  wake-up sequencer from RTL to routed figures
+# ============================================================================
+
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
+PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+PYTHON="${PYTHON:-python3}"
+
+WORK=build/flow
+PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2"
+RESULTS="$WORK/results/ihp-sg13g2/wakeup_sequencer/base"
+TIMING="$WORK/timing"
+POWERDOWN="$WORK/powerdown"
+CELL_VERILOG="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+SLOW_LIBERTY="$PLATFORM_DIR/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
+FAST_LIBERTY="$PLATFORM_DIR/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
+
+# ----------------------------------------------------------------------------
+# Tools and inputs
+# ----------------------------------------------------------------------------
+
+for tool in make openroad yosys klayout iverilog vvp "$PYTHON"; do
+  command -v "$tool" > /dev/null || { echo "run.sh: missing tool $tool" >&2; exit 1; }
+done
+for file in "$FLOW_HOME/Makefile" "$SLOW_LIBERTY" "$FAST_LIBERTY" "$PLATFORM_DIR/rcx_patterns.rules" \
+            "$CELL_VERILOG/sg13g2_stdcell.v" "$CELL_VERILOG/sg13g2_udp.v"; do
+  [ -f "$file" ] || { echo "run.sh: missing file $file" >&2; exit 1; }
+done
+
+# A failed step prints the end of its log on stderr, since stdout carries
+# only the figures.
+step() {
+  local log="$1"
+  shift
+  if ! "$@" > "$log" 2>&1; then
+    echo "run.sh: step failed, see $log" >&2
+    tail -n 40 "$log" >&2
+    exit 1
+  fi
+}
+
+rm -rf "$WORK"
+mkdir -p "$TIMING" "$POWERDOWN"
+
+# ----------------------------------------------------------------------------
+# Stock flow
+# ----------------------------------------------------------------------------
+
+# The caller's make settings stay out of the flow's own make.
+step "$WORK/flow.log" env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$WORK" \
+  FLOW_HOME="$FLOW_HOME" NUM_CORES=2 finish
+
+# ----------------------------------------------------------------------------
+# Power-down activity
+# ----------------------------------------------------------------------------
+
+step "$POWERDOWN/compile.log" iverilog -g2012 -s powerdown_tb -o "$POWERDOWN/powerdown.vvp" \
+  flow/powerdown_tb.v "$RESULTS/6_final.v" \
+  -l "$CELL_VERILOG/sg13g2_udp.v" -l "$CELL_VERILOG/sg13g2_stdcell.v"
+step "$POWERDOWN/simulation.log" vvp -n "$POWERDOWN/powerdown.vvp" +vcd="$POWERDOWN/powerdown.vcd"
+
+# ----------------------------------------------------------------------------
+# Timing at each corner
+# ----------------------------------------------------------------------------
+
+# One corner is loaded in each session, as at sign-off.
+timing() {
+  local corner="$1" liberty="$2" scale="$3"
+  shift 3
+  step "$TIMING/$corner.log" env "$@" \
+    SEQUENCER_CORNER="$corner" SEQUENCER_LIBERTY="$liberty" SEQUENCER_RC_SCALE="$scale" \
+    SEQUENCER_RESULTS="$RESULTS" SEQUENCER_OUTPUT="$TIMING" SEQUENCER_SDC=flow/constraint.sdc \
+    SEQUENCER_RCX_RULES="$PLATFORM_DIR/rcx_patterns.rules" \
+    openroad -no_init -exit -threads 2 flow/timing.tcl
+}
+
+timing slow "$SLOW_LIBERTY" 1.11
+timing fast "$FAST_LIBERTY" 0.89 \
+  SEQUENCER_VCD="$POWERDOWN/powerdown.vcd" SEQUENCER_VCD_SCOPE=powerdown_tb/dut
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+"$PYTHON" -m measurement.flow_report "$WORK" "$FAST_LIBERTY"
