@@ -121,7 +121,7 @@ pole gives, and a pytest case holds that.
 11. Bias sinks below Vdsat at 1.08 V
 ====================================
 
-The headroom testbench lists every biased device with its |Vds| - Vdsat at
+The headroom testbench lists every biased device with its \|Vds\| - Vdsat at
 0 and +-40 uA. In the first circuit two groups stayed below zero. The
 M3-density cascodes (M3r and the one under the vbp diode) were 72 mV into
 triode at ff_hot, because their Vsd is Vsg4 - 0.30 V and Vsg4 is small there.
@@ -164,7 +164,7 @@ operating point put V_H 0.35, 0.38 and 0.10 V away from V_G at 0, +40 and
 -40 uA, every stepping method failed, and ngspice fell back to a transient
 operating point for every hold case. Each hold node is now tied to the track
 gate voltage at the same input level through 1 MH, which is open from
-10 kHz up, and the testbench refuses a figure unless |V_H - V_G| stays below
+10 kHz up, and the testbench refuses a figure unless \|V_H - V_G\| stays below
 1 mV in hold as in track. The margins moved by 0.02 deg at most, and no
 small-signal testbench needs the transient fallback.
 
@@ -276,3 +276,15 @@ set through both clearing edges of the restart, so the counter already
 counted on the edge on which the mask opened. The counter and the sample_en
 compare now wait for enable_settled as well, which leaves the timing of a
 fresh start as it was, and the testbench reads 0 failures.
+
+23. Routed sequencer, power grid and hold after the tree
+========================================================
+
+The first floorplan of the sequencer failed in the platform's power grid
+(PDN-0185), whose TopMetal stripes need a core about 55 um wide. The core is
+now 60.48 um square on the site and row grid, inside a die of 96 by
+98.28 um. After the clock tree the hold slack read -0.155 ns. The tree is
+built on the gated clock behind the clock gate, and timing repair after it
+runs in the post-tree hook with the SDC read again, which placed hold
+buffers. The routed block now holds 0.118 ns of hold slack at the fast
+corner with the 5 % derate (flow notes, section 5).

@@ -1,6 +1,6 @@
-==============================
+===============================
 nitcurrentsampler design review
-==============================
+===============================
 
 1. Findings
 ===========
@@ -67,8 +67,10 @@ that no run covers yet says so.
        power-down.
      - serious
      - A latch clock gate (sg13g2_lgcp_1) ahead of the synchroniser.
-     - Not covered yet. The OpenROAD power report of the routed sequencer waits
-       for the flow.
+     - The sequencer_flow testbench prints the dvdd current of the routed
+       sequencer in power-down from the flow's power report at the fast
+       library corner, with the activity of a gate-level run with enable low
+       and clk at 20 MHz. It reads 0.30 uA (README, section 1.2).
    * - R7
      - The wake-up figure could time an output that settles while still
        tracking.
@@ -81,14 +83,15 @@ that no run covers yet says so.
      - ready could rise before the bias has settled for a small wait count.
      - minor
      - The sequencer waits max(wait_cycles, MIN_WAIT) with MIN_WAIT = 8.
-     - wakeup testbench at wait_cycles = 0 at every corner. The sequencer
-       testbench at w = 0, 1, 8 and 15 is not built yet.
+     - wakeup testbench at wait_cycles = 0 at every corner, and the
+       sequencer testbench at w = 0, 1, 8 and 15, which also checks the
+       held output of the model whenever ready is high.
    * - R9
      - Budgets used hold-phase capacitances and understated V_G.
      - minor
      - Budgets use C_G in track. Operating points at every corner are taken
        from the blocks.
-     - headroom testbench at every corner, which prints |Vds| - Vdsat of every
+     - headroom testbench at every corner, which prints \|Vds\| - Vdsat of every
        biased device at 0 and +-40 uA, gated by the project's row headroom.
    * - R10
      - The offset budget missed the Ib1 and Ib1r sinks and length mismatch.
@@ -142,8 +145,8 @@ what the design does about it.
    * - The macro stays powered when clk stops in the cycle where enable falls.
      - Fixed. The outputs of the sequencer are masked by the raw enable, so
        bias_en, sample_en and ready fall with enable without a clock edge.
-     - A co-simulation with the clock stopped was run while the sequencer was
-       written. The sequencer testbench case is listed as pending.
+     - The sequencer testbench drops enable with the clock stopped in
+       several states and checks that the three outputs fall with it.
    * - No check compares ready with the settled output.
      - Fixed in the testbench. The wakeup testbench runs at wait_cycles = 0
        at every corner and prints the run length if ready rises before the
@@ -249,14 +252,19 @@ now does about each are listed below.
        operating point failed, and ngspice fell back to a transient one.
      - minor
      - Each hold node is tied to its sampled level through 1 MH for the AC
-       run, and the testbench refuses a figure unless |V_H - V_G| < 1 mV.
+       run, and the testbench refuses a figure unless \|V_H - V_G\| < 1 mV.
      - input_loop testbench at every corner.
    * - C6
      - At a restart after a stopped clock, bias_state can fall on the same
        gated edge on which enable_sync rises, so bias_en can pulse.
      - minor
-     - Not fixed yet.
-     - Not covered yet. It waits for the sequencer testbench.
+     - The output mask comes from a third synchroniser stage, so it opens
+       one edge after enable_sync rises, and the counter waits for the same
+       stage (design notes, section 22).
+     - The sequencer testbench, with restarts after a clock stopped during
+       the wait, after sample_en and after ready, each with enable first,
+       with clk and enable together and with clk first. A high pulse
+       shorter than one clock period counts as a failure.
 
 5. Repartition of the sampled mirror
 ====================================

@@ -1,0 +1,285 @@
+===========================
+nitcurrentsampler datasheet
+===========================
+
+1. Description
+==============
+
+nitcurrentsampler is a differential current-mode sample-and-hold hard macro
+on IHP SG13G2 for the receive channel of a wearable ultrasound patch. It
+samples a transducer current of ±40 uA full scale at 20 MS/s from 1.2 V and
+presents the held sample as a differential voltage,
+v(outp) - v(outn) = Z_T i, with Z_T = 9.68 kOhm at tt (the model's
+transfer run). Between receive
+frames it powers down, and its wake-up sequencer brings it back in a fixed
+number of clock cycles.
+
+Each side is a sampled current mirror with fixed node voltages. A regulated
+common-gate PMOS (M3) holds the input node, so the transducer sees no
+switch, and drives the gate of the diode-connected memory NMOS M1. One
+sg13_lv switch joins that gate to the gate of the output NMOS M2, whose
+cap_cmim hold capacitor keeps the sampled voltage. A replica of M3 (M3r)
+holds the drain of M2 at the input node voltage, so that the copy is exact,
+and drives the PMOS load M4, whose copy M5 feeds a two-stage Miller
+transimpedance amplifier (TIA) with rppd feedback. Clock feedthrough, bias
+noise and supply ripple enter both sides alike and cancel in the
+difference. The track phase is clk high, and the sampling instant is the
+falling edge of clk.
+
+.. code-block:: text
+
+                            sampled_mirror (drawn)        mirror_output
+   inp ─┬─[input_stage p]─G─┬─sw─H(Ch)─M2─C─M3r─X ── M4, M5, J_sub, trim ─┬─[tia p]── outn
+        │  top, M3, Ib1      M1                                           │
+   5 pF ┤                      track ← clock_driver ← clk, sample_en       │
+   inn ─┴─[input_stage n]─G─┬─sw─H(Ch)─M2─C─M3r─X ── M4, M5, J_sub, trim ─┬─[tia n]── outp
+   iref → bias_distribution → vbp vbn vb3 vtail vout, common-mode loop → trim
+   clk enable rst_n wait_cycles → wakeup_sequencer → bias_en sample_en ready
+
+The sampled mirror of both sides, with its switches, hold capacitors and
+replicas, is drawn common-centroid and simulated from its extracted layout.
+The other analog blocks are simulated as schematics with estimated wire
+loads. The sequencer is synthesised and routed on sg13g2_stdcell.
+
+2. Pins
+=======
+
+The pins of the macro are listed below.
+
+=================================  ==========  ======================  ==========================================
+Pin                                Direction   Level                   Function
+=================================  ==========  ======================  ==========================================
+inp, inn                           current in  held at vdd - 0.30 V    transducer current i, ±40 uA full scale
+outp, outn                         out         vref ± 0.2 V            held differential output, 2 pF each
+vref                               in          0.65 V                  TIA reference
+iref                               current in  20 uA into the pin      bias reference, from outside vdd
+clk                                in          dvdd                    20 MHz sample clock, track while high
+enable                             in          dvdd                    wake request, asynchronous to clk
+rst_n                              in          dvdd                    asynchronous reset, low active
+wait_cycles[3:0]                   in          dvdd                    wake-up wait in cycles, steady while enable is high
+ready                              out         dvdd                    held output valid
+vdd, vss                           supply      1.08 to 1.32 V          analog supply
+dvdd                               supply      1.08 to 1.32 V          supply of the sequencer cells
+=================================  ==========  ======================  ==========================================
+
+The diode leg of iref stays on in power-down, so the reference's own 20 uA
+is not part of the power-down current.
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions below.
+
+===============================  =========  =========  =========  ======
+Condition                        Min        Typ        Max        Unit
+===============================  =========  =========  =========  ======
+vdd                              1.08       1.2        1.32       V
+dvdd                             1.08       1.2        1.32       V
+Temperature                      -20        27         85         C
+Input current i                  -40                   40         uA
+Transducer shunt, inp to inn                5                     pF
+Load on outp and outn each                  2                     pF
+iref                                        20                    uA
+vref, through 100 Ohm                       0.65                  V
+clk frequency                               20                    MHz
+wait_cycles                      0                     15         cycles
+===============================  =========  =========  =========  ======
+
+The corners of sign-off are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C),
+ss_hot (ss, 1.08 V, 85 C) and ff_hot (ff, 1.32 V, 85 C), with the kit's
+worst-case resistor, capacitor and bipolar corners at ss and best-case ones
+at ff. ff_hot_low_logic is ff_hot with dvdd at 1.08 V.
+
+4. Electrical characteristics
+=============================
+
+The table gives every row of the specification and the rows that the design
+adds, at each corner where the row is run. All figures come from one run of
+``.ci/run`` on a clean clone of commit e7ed004 (2026-12-25), which runs
+``signoff run`` on both configurations in signoff/. Transistor figures are
+ngspice runs with the sampled mirror from its extracted layout (capacitance
+only) and every other block as a schematic (source "extracted core"). Rows
+with mismatch run 5 fixed-seed samples a corner, 30 for the offset, and the
+worst sample is given. Noise figures are ngspice estimates, because ngspice
+has no periodic noise analysis.
+
+===================================  ===========  ========  ========  ========  ========  ==============
+Characteristic                       Limit        tt        ss_cold   ss_hot    ff_hot    Source
+===================================  ===========  ========  ========  ========  ========  ==============
+THD, 2.1875 MHz, 40 uA (dBc)         ≤ -46        -59.9     -54.8     -54.1     -59.4     extracted core
+THD stretch (dBc)                    ≤ -54        -59.9                                   extracted core
+Sample error (% of full scale)       ≤ 1          0.11      0.23      0.24      0.12      extracted core
+Offset sigma, 30 samples (uA)        ≤ 1.5        1.26                                    extracted core
+Noise, 0.1 to 10 MHz (uA rms)        ≤ 0.15                           0.056               extracted core
+Sampled noise, design row (uA rms)   ≤ 0.15                           0.086               extracted core
+Ripple error, 10 mV at 1 MHz (uA)    ≤ 0.4        0.016     0.051     0.029     0.006     extracted core
+Ripple stretch (uA)                  ≤ 0.13       0.016     0.051     0.029     0.006     extracted core
+Wake-up (ns)                         ≤ 1000       559       559       559       559       extracted core
+Wake-up, iref late, design row (ns)  ≤ 1000       559       559       559       559       extracted core
+Power-down current of vdd (uA)       ≤ 0.5                                      0.048     extracted core
+Active power (mW)                    ≤ 5          3.48                                    extracted core
+Input loop margin (deg)              ≥ 45         65.3      68.9      71.1      63.4      extracted core
+Replica loop margin (deg)            ≥ 45         76.4      77.4      77.4      75.8      extracted core
+TIA loop margin (deg)                ≥ 45         62.9      56.6      70.3      62.8      extracted core
+Common-mode loop margin (deg)        ≥ 45         70.5      59.4      70.2      80.2      extracted core
+Common-mode current into a TIA (uA)  ≤ 4          1.77      0.86      1.33      3.16      extracted core
+Saturation margin, least (mV)        ≥ 0          51.2      51.9      14.7      15.8      extracted core
+Model THD (dBc)                      ≤ -46        -60.2                                   model
+Model against transistors (dB)       ≤ 3          0.86                                    model
+Sequencer testbench failures         ≤ 0          0                                       RTL in Icarus
+Unknown outputs after reset          ≤ 0          0                                       RTL in Icarus
+Route violations                     ≤ 0          0                                       routed block
+Setup slack, worst corner (ns)       ≥ 0          23.27                                   routed block
+Hold slack, worst corner (ns)        ≥ 0          0.118                                   routed block
+===================================  ===========  ========  ========  ========  ========  ==============
+
+With vdd at 1.32 V and dvdd at 1.08 V (ff_hot_low_logic) the THD is
+-59.4 dBc and the power-down current 0.048 uA, the same as at ff_hot. The
+loop margins, the wake-up, the common-mode current and the saturation margin
+there equal their ff_hot figures.
+
+The sampled-noise row folds the full-band track noise of the hold nodes into
+the band and takes kT/C at the best-case capacitor corner, so it errs high.
+The model rows compare the model's THD with the transistor THD of the same
+record at tt, both computed by the same FFT code. The sequencer's setup and
+hold slack are the worse of the flow's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) library corners, each with a 5 % derate.
+
+The saturation margin misses at two crossings outside the sign-off corners,
+ff with the worst-case resistor (-32.9 mV, M3r) and ss with the best-case
+resistor (-20.7 mV, M4), where every other row holds. This case is open. The
+crossing and 30-sample records are in the corner record.
+
+5. Wake-up sequence
+===================
+
+The sequencer opens its clock gate as soon as enable rises, passes enable
+through three synchroniser stages and then raises the outputs in the order
+below. The times are from the thd testbench at tt with wait_cycles at 0,
+enable rising at 100.1 ns and clk rising at 10 ns and every 50 ns after it.
+
+=================  ======================================  ============
+Event              Condition                               Time at tt
+=================  ======================================  ============
+bias_en rises      third gated clk edge after enable       210.4 ns
+sample_en rises    max(wait_cycles, 8) cycles later        610.4 ns
+held output valid  within 1 % of full scale for good       658.9 ns
+ready rises        two cycles after sample_en              710.4 ns
+=================  ======================================  ============
+
+The wake-up row measures from enable to the held output within 1 % of full
+scale, 558.75 ns at every corner. Since ready follows two cycles after
+sample_en, ready never rises before the held output is valid.
+
+When enable falls, bias_en, sample_en and ready fall with it at once, with
+the clock running or stopped. The clock gate closes after the state has
+been cleared on the next gated edges, and only the clock pin of the gate cell
+still toggles in power-down. After a stopped clock a restart shows bias_en
+first, with no runt, and gives the full wait before sample_en.
+
+6. Power-down
+=============
+
+In power-down every ground leg of the analog blocks is cut by an sg13_hv
+footer and the switches are open. The table below gives the supply currents
+with the clock running.
+
+======================================  ===========  ==========================================
+Current                                 Value        Run
+======================================  ===========  ==========================================
+vdd, ff_hot                             0.048 uA     powerdown testbench, extracted core
+dvdd of the routed sequencer            0.30 uA      flow power report, fast library corner
+of which leakage                        0.025 uA     flow power report
+clk net charge, drawn by the driver     0.22 uA      flow power report
+======================================  ===========  ==========================================
+
+The dvdd current is the routed sequencer's total power at 1.32 V and -40 C
+divided by 1.32 V, with the activity of a 10 us gate-level run in Icarus
+with enable low and clk at 20 MHz. Almost all of it is the internal power
+of the clock gate as its clock pin toggles, so the gate holds the sequencer
+under 1 uA.
+
+7. Area
+=======
+
+The area of the drawn core and of the routed sequencer is listed below.
+
+==============================  ======================  ===============
+Block                           Size                    Area
+==============================  ======================  ===============
+sampled_mirror, drawn core      74.7 x 99.5 um          7425 um2
+wakeup_sequencer, die           96.0 x 98.28 um         9435 um2
+wakeup_sequencer, core          60.48 x 60.48 um        3658 um2
+wakeup_sequencer, cells         76 cells, 11 flops      1194 um2
+==============================  ======================  ===============
+
+The sequencer's core is set by the platform's power grid, which needs a core
+about 55 um wide, and carries its cells at a third of its area. The other
+analog blocks are not drawn.
+
+8. Real-number model
+====================
+
+rtl/nitcurrentsampler_model.sv models each side on a fixed 10 ps step. The
+input node is one pole, the memory gate integrates the difference between
+the side current and the memory law, and the hold node follows the gate
+through the switch resistance in track. The switch adds a pedestal that
+depends on the held voltage when it opens and takes the same charge back
+when it closes. M2 copies the memory law at the held voltage, a copy error
+and the TIA's Z_T give the output, and one lag stands for the replica loop
+and the TIA. The supply enters each output with its DC sensitivity.
+
+The parameters come from three block runs of the model testbench at its
+corner, listed below. ``make model-typical`` keeps the tt set in
+rtl/nitcurrentsampler_model_tt.svh.
+
+==================  ==========================================  ===========================================
+Block run           Analysis                                    Parameters
+==================  ==========================================  ===========================================
+transfer            DC sweep of i over ±48 uA in track,         memory law, copy error, Z_T, supply
+                    then vdd ± 10 mV                            sensitivity
+dynamics            AC at -40, 0 and +40 uA, track and hold     gate capacitance, input pole, switch
+                                                                resistance, hold capacitance, output lag
+pedestal            wake-up, then five held levels              pedestal, clock driver delay, bias start-up
+==================  ==========================================  ===========================================
+
+At tt the model gives -60.24 dBc against -61.10 dBc from the transistors on
+the same 64-point record, an error of 0.86 dB. HD3 dominates both, at
+-60.2 dBc in the model and -61.1 dBc on the transistors. The records
+below were run on the model only, with the tt parameters, by
+``make model-records`` (records/model_records.csv).
+
+========================================  ====================  ===================
+Record                                    THD                   SFDR
+========================================  ====================  ===================
+40 uA, 0.31 to 9.69 MHz, 64 points        -71.4 to -53.7 dBc    53.7 dB at worst
+2.1875 MHz, 5 to 45 uA, 64 points         -89.5 to -58.1 dBc    58.1 dB at 45 uA
+40 uA, 2.1924 MHz, 4096 points            -60.25 dBc            60.25 dB
+========================================  ====================  ===================
+
+Every record meets the specification's THD limit of -46 dBc.
+
+9. Curves
+=========
+
+The spectrum of the held output at tt is shown below, from ``make plots``
+on the extracted core without mismatch (THD -61.1 dBc).
+
+.. image:: spectrum_tt.png
+
+The THD of the model against input frequency and amplitude is shown below,
+from records/model_records.csv.
+
+.. image:: thd_model_tt.png
+
+The wake-up at tt with a DC input of 20 uA is shown below, from
+``make plots``. The output follows the bias as it settles, with an
+overshoot near 500 ns, and stays within 1 % of full scale from 659 ns, ahead
+of ready at 710 ns.
+
+.. image:: wakeup_tt.png
+
+The drawn core is shown below, from ``make layout`` and
+layout/plot_layout.py.
+
+.. image:: sampled_mirror_layout.png

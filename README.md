@@ -78,86 +78,101 @@ lines. The GDS is built by `make layout` and never committed.
 
 ![Drawn sampled mirror](doc/sampled_mirror_layout.png)
 
+### 1.2 Wake-up sequencer
+
+rtl/wakeup_sequencer.sv gates its own clock with the kit's latch clock gate,
+passes enable through three synchroniser stages and raises bias_en on the
+third gated edge, sample_en after max(wait_cycles, 8) cycles and ready two
+cycles later (rtl/README.rst). A self-checking testbench around the
+sequencer and the real-number model checks that order and wait for
+wait_cycles of 0, 1, 8 and 15, enable falling with the clock running and
+stopped, restarts after a stopped clock and the held output whenever ready
+is high. A reset test in Icarus counts unknown outputs with enable at X and
+at Z. flow/run.sh takes the sequencer through the stock OpenROAD flow on
+sg13g2_stdcell (flow/README.rst).
+
+In power-down, with enable low and clk running at 20 MHz, the routed
+sequencer draws 0.30 uA from dvdd at the fast library corner (1.32 V,
+-40 C), of which 0.025 uA is leakage. The figure is the flow's power report
+with the activity of a gate-level run, so the clock gate holds the
+sequencer under 1 uA. The clk net's own charge, 0.22 uA, is drawn by the
+driver of clk outside the macro.
+
+### 1.3 Real-number model
+
+rtl/nitcurrentsampler_model.sv is a SystemVerilog model with real-valued
+ports that follows the equations of one side of the mirror on a fixed step.
+The model testbench takes its parameters from three block runs at its
+corner (benches/model/), runs the model in Icarus on the 64-point record of
+the THD testbench, and runs that testbench on the transistors, so both
+figures come from the same record and the same FFT code. Longer records run
+on the model alone (records/model_records.csv).
+
 ## 2. Results
 
-The table gives every row of the specification and the rows that the
-design adds. Every figure comes from ngspice with the sampled mirror
-simulated from its extracted layout (capacitance only) and every other block
-as a schematic. The runs are `signoff run signoff/nitcurrentsampler.toml`
-and `signoff run signoff/sampled_mirror.toml` (signoff 1.6c) within `.ci/run`
-on a clean clone of commit 38bc239, on 2026-12-25. Rows with samples run 5
-fixed-seed mismatch samples a corner (offset: 30 at tt), and the worst sample
-is given.
+The datasheet (doc/datasheet.rst) gives every row at every corner, the
+wake-up timing, the area and the main curves. The short table below gives
+the specification's rows and the model and sequencer rows, from
+`signoff run` on both configurations within `.ci/run` on a clean clone of
+commit e7ed004 (signoff 1.6c, 2026-12-25). Transistor figures come from
+ngspice with the sampled mirror from its extracted layout (capacitance
+only) and every other block as a schematic. Rows with mismatch run 5
+fixed-seed samples a corner (offset: 30 at tt), and the worst sample is
+given. Noise is an ngspice estimate.
 
-| Row | Limit | tt | Worst | At |
+| Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| THD, 2.1875 MHz full scale | ≤ -46 dBc | -59.9 dBc | -54.1 dBc | ss_hot |
-| THD on the drawn core's own configuration, no mismatch | ≤ -46 dBc | -61.1 dBc | -55.0 dBc | ss_hot |
-| Sample error, function_typical and function | ≤ 1 % | 0.11 % | 0.24 % | ss_hot |
-| Offset sigma, 30 samples | ≤ 1.5 µA | 1.26 µA | | tt |
-| Noise, 0.1 to 10 MHz (estimate) | ≤ 0.15 µA | | 0.056 µA | ss_hot |
-| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.016 µA | 0.051 µA | ss_cold |
-| Wake-up | ≤ 1000 ns | 559 ns | 559 ns | every corner |
-| Power-down current | ≤ 0.5 µA | | 0.048 µA | ff_hot |
-| Active power | ≤ 5 mW | 3.48 mW | | tt |
-| Input loop margin | ≥ 45 deg | 65.3 deg | 63.4 deg | ff_hot |
-| Replica loop margin | ≥ 45 deg | 76.4 deg | 75.8 deg | ff_hot |
-| TIA loop margin | ≥ 45 deg | 62.9 deg | 56.6 deg | ss_cold |
-| THD stretch at tt | ≤ -54 dBc | -59.9 dBc | | tt |
-| Ripple stretch | ≤ 0.13 µA | 0.016 µA | 0.051 µA | ss_cold |
-| Sampled noise (design row, estimate) | ≤ 0.15 µA | | 0.086 µA | ss_hot |
-| Wake-up with iref off until enable (design row) | ≤ 1000 ns | 559 ns | 559 ns | every corner |
-| Common-mode loop margin (design row) | ≥ 45 deg | 70.5 deg | 59.4 deg | ss_cold |
-| Common-mode current into a TIA, 5 samples (design row) | ≤ 4 µA | 1.77 µA | 3.16 µA | ff_hot |
-| Saturation margin of every biased device (design row) | ≥ 0 mV | 51.2 mV | 14.7 mV | ss_hot |
-| THD, vdd 1.32 V with dvdd 1.08 V (design row) | ≤ -46 dBc | | -59.4 dBc | ff_hot_low_logic |
-| Power-down current, same supplies (design row) | ≤ 0.5 µA | | 0.048 µA | ff_hot_low_logic |
+| THD, 2.1875 MHz full scale | ≤ -46 dBc | -54.1 dBc | ss_hot | extracted core |
+| THD stretch | ≤ -54 dBc | -59.9 dBc | tt | extracted core |
+| Offset sigma, 30 samples | ≤ 1.5 µA | 1.26 µA | tt | extracted core |
+| Noise, 0.1 to 10 MHz | ≤ 0.15 µA | 0.056 µA | ss_hot | extracted core |
+| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.051 µA | ss_cold | extracted core |
+| Wake-up | ≤ 1000 ns | 559 ns | every corner | extracted core |
+| Power-down current of vdd | ≤ 0.5 µA | 0.048 µA | ff_hot | extracted core |
+| Active power | ≤ 5 mW | 3.48 mW | tt | extracted core |
+| Model THD | ≤ -46 dBc | -60.2 dBc | tt | model |
+| Model against transistors | ≤ 3 dB | 0.86 dB | tt | model |
+| Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
+| Route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 23.27 ns, 0.118 ns | slow and fast | routed block |
 
-The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V,
-85 C) and ff_hot (1.32 V, 85 C), with the kit's matching resistor and
-capacitor corners. The project adds ff_hot_low_logic, ff_hot with the logic
-supply at 1.08 V.
+Both configurations end as follows. sampled_mirror ends SIGNOFF PASS, with
+zero DRC errors, an LVS match, its THD row at every corner on the extracted
+core, and the planted layout fault (one M2 unit on the memory gate) caught
+by LVS. nitcurrentsampler ends SIGNOFF PASS as well, with the three planted
+faults caught: C1 drawn with a decimal slip fails the input loop margin,
+M3r on the wrong bias fails the model's THD row, and a minimum wait one
+short fails the sequencer testbench.
 
-The two noise rows are ngspice estimates, because ngspice has no periodic
-noise analysis. The specification's row takes the track-mode .noise over 0.1
-to 10 MHz plus the kT/C of the measured hold capacitance through the mirror
-gm. The design row also folds in the full-band track noise of the hold
-nodes, which the switch samples, and takes kT/C at the best-case capacitor
-corner, so it errs high.
+The initial operating point of the transient testbenches converges at some
+corners only through ngspice's transient fallback, which signoff notes. The
+sequencer is reset by rst_n after it, and no small-signal testbench needs
+the fallback.
 
-The drawn core occupies 7425 µm² (74.7 by 99.5 µm, lvs figure) and carries
-380 fF of extracted wiring. Its configuration ends SIGNOFF PASS: zero DRC
-errors, an LVS match, the THD row at every corner, and the planted layout
-fault (one M2 unit on the memory gate) caught by LVS. The planted circuit
-fault, C1 drawn with a decimal slip, fails the input loop margin row.
-
-The initial operating point of the transient testbenches (thd, offset,
-ripple, wakeup) converges at some corners only through ngspice's transient
-fallback, which signoff notes. The sequencer is reset by rst_n after it, and
-no small-signal testbench needs the fallback.
-
-The corner record (doc/corners.rst) holds the crossings and the 30-sample
-runs. The headroom row misses at the two crossings that set the resistor
-corner against the transistor corner (-32.9 mV and -20.7 mV) and stands in
-signoff/pending. The real-number model, the sequencer's own testbench and
-flow, and the datasheet are not built yet. They stand in signoff/pending
-with every other open item, and CI prints that list.
+The saturation margin misses at the two crossings that set the resistor
+corner against the transistor corner (-32.9 mV and -20.7 mV), outside the
+sign-off corners (doc/corners.rst). That case and the specification's own
+measurement of LU.b and the wide-metal spacing rules stand in
+signoff/pending, and CI prints that list.
 
 ## 3. Tools
 
 The project needs the tools below. ngspice, Icarus Verilog, KLayout with its
-Python module, Magic, Netgen, the kit and signoff come with the machine
-image. numpy and pytest come from PyPI, and `.ci/run` installs them.
+Python module, Magic, Netgen, OpenROAD, Yosys, OpenROAD-flow-scripts, the
+kit and signoff come with the machine image. numpy and pytest come from
+PyPI, and `.ci/run` installs them. matplotlib, also from PyPI, is needed
+only by `make plots`, which CI does not run.
 
 | Tool | Use |
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with the kit's OSDI models | every testbench |
-| Icarus Verilog 13 | the sequencer in ngspice co-simulation (d_cosim) |
+| Icarus Verilog 13 | the sequencer in ngspice co-simulation (d_cosim), the real-number model, the sequencer testbench and reset test, the gate-level power-down run |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the sequencer from RTL to the routed block, its timing and power report |
 | KLayout 0.30 and $PYTHON_EXE with the klayout module | the layout script and its plot |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 under $PDK_ROOT | devices, models, PCells, rule decks and the standard cells of the sequencer |
-| Python 3.11 with numpy and pytest | measurement code and its tests |
+| Python 3.11 with numpy and pytest | measurement code, model parameters and their tests |
+| matplotlib | the datasheet curves (doc/plots.py) |
 
 `signoff run` ends with SIGNOFF OPEN while items stand in signoff/pending.
 That verdict is not a sign-off.
@@ -175,8 +190,9 @@ make test
 ```
 
 `.ci/run` installs the packages, builds the sequencer and the layout, and
-runs `make test`. The whole CI run took 25 minutes (1496 s) on 8 cores, of
-which the models configuration took 21 minutes.
+runs `make test`. The whole CI run on a clean clone of e7ed004 took
+31 minutes (1878 s) on 8 cores, of which the models configuration took
+27 minutes, 5 of them for its three planted faults.
 
 The targets below write records outside CI.
 
@@ -187,6 +203,11 @@ The targets below write records outside CI.
 | make crossings | each block's short testbenches, ripple and THD at the crossings of the specification's ranges (doc/corners.rst) |
 | make mismatch | thd, ripple and offset with 30 mismatch samples at ss_cold and ff_hot (doc/corners.rst) |
 | make ripple-asymmetry | ripple at tt on a copy whose side p M5 is 2 % wider |
+| make sequencer-bench | the sequencer testbench and reset test, as the sequencer row runs them |
+| make sequencer-flow | the routed sequencer in build/flow, as the sequencer_flow row runs it |
+| make model-typical | the model testbench at tt, keeping its parameters in rtl/nitcurrentsampler_model_tt.svh |
+| make model-records | THD against input frequency and amplitude and a 4096-point spectrum of the model (records/model_records.csv) |
+| make plots | the datasheet curves in doc/ from a thd and a wakeup run at tt and the model records |
 
 ## 5. Repository
 
@@ -196,11 +217,12 @@ The folders are listed below.
 |---|---|
 | spice/ | analog blocks and the top netlist |
 | layout/ | layout script of the drawn core and its plot |
-| rtl/ | wake-up sequencer |
-| benches/ | ngspice testbenches and their shared fixture |
-| measurement/ | FFT, sample fit, loop gain and other post-processing |
+| rtl/ | wake-up sequencer and the real-number model |
+| flow/ | OpenROAD flow of the sequencer |
+| benches/ | ngspice testbenches and their shared fixture, the model's block runs, the sequencer testbenches |
+| measurement/ | FFT, sample fit, loop gain, model parameters, flow reports and other post-processing |
 | sizing/ | gm/ID table generator and lookup |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| records/ | corners of the crossing runs, outside CI |
+| records/ | corners of the crossing runs and the model records, outside CI |
 | tests/ | pytest cases, test inputs and planted faults |
-| doc/ | design review, design notes, corner record and the layout plot |
+| doc/ | datasheet, design review, design notes, corner record, the curves and their generator |
