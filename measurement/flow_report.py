@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from . import MeasurementError
+from .script import smallest
 
 CORNERS   = ("slow", "fast")
 PLATFORM  = "ihp-sg13g2"
@@ -104,13 +105,7 @@ def worst_slacks(report):
 
 def worst(values):
     """Corner and value of the smallest slack."""
-    if not values:
-        raise MeasurementError("no corner to pick the worst slack from")
-    for corner, value in values.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"slack at {corner} is not finite")
-    corner = min(values, key=values.get)
-    return corner, values[corner]
+    return smallest(values, "slack at corner")
 
 
 # ----------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import math
 import numpy as np
 
 from . import MeasurementError
+from .script import smallest
 
 
 # ----------------------------------------------------------------------------
@@ -82,10 +83,4 @@ def phase_margin_deg(freq, gain):
 
 
 def worst_margin(cases):
-    if not cases:
-        raise MeasurementError("no loop cases to compare")
-    for name, value in cases.items():
-        if not math.isfinite(value):
-            raise MeasurementError(f"margin of case {name} is not finite")
-    name = min(cases, key=cases.get)
-    return name, cases[name]
+    return smallest(cases, "margin of loop case")

@@ -51,6 +51,17 @@ def read_params(path, names, integers=()):
     return values
 
 
+def smallest(values, what):
+    """Key and value of the smallest of a dict of finite figures."""
+    if not values:
+        raise MeasurementError(f"no {what} to compare")
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{what} {name} is not finite")
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
 def main(measure, argv=None):
     argv = sys.argv if argv is None else argv
     program = Path(argv[0]).stem
