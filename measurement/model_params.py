@@ -259,15 +259,14 @@ PEDESTAL_KEYS = ("levels", "enable_s", "before_s", "after_s", "late_s")
 def from_pedestal(table, settings, laws, transimpedance, vdd, dvdd):
     parameters = []
     t = table["time"]
-    count = settings["levels"]
-    levels = [(settings[f"level_{k}_a"], settings[f"level_{k}_end_s"]) for k in range(count)]
+    ends = [settings[f"level_{k}_end_s"] for k in range(settings["levels"])]
     edges = crossings(t, table["vclk"], dvdd / 2, "fall")
     enable = settings["enable_s"]
 
     # clock driver delay after the wake-up
     switch_edges = crossings(t, table["track"], vdd / 2, "fall")
     delays = []
-    for edge in edges[edges > levels[0][1] - 200e-9]:
+    for edge in edges[edges > ends[0] - 200e-9]:
         after = switch_edges[(switch_edges > edge) & (switch_edges < edge + 5e-9)]
         if after.size:
             delays.append(after[0] - edge)
@@ -279,7 +278,7 @@ def from_pedestal(table, settings, laws, transimpedance, vdd, dvdd):
     for side in SIDES:
         center = laws[side][0]
         d, steps = [], []
-        for current, end in levels:
+        for end in ends:
             edge = edges[edges < end - settings["after_s"] - 5e-9]
             if not edge.size:
                 raise MeasurementError(f"no hold before {end:.4g} s")
@@ -298,8 +297,7 @@ def from_pedestal(table, settings, laws, transimpedance, vdd, dvdd):
     parameters.append(Parameter("POWERDOWN_OUT_N", float(rest[0]), "pedestal, outp before enable"))
     parameters.append(Parameter("POWERDOWN_OUT_P", float(rest[1]), "pedestal, outn before enable"))
 
-    first_end = levels[0][1]
-    reads = edges[(edges > enable) & (edges + settings["late_s"] < first_end)] + settings["late_s"]
+    reads = edges[(edges > enable) & (edges + settings["late_s"] < ends[0])] + settings["late_s"]
     difference = value_at(t, table["out_p"] - table["out_n"], reads)
     tolerance = 0.01 * transimpedance * FULL_SCALE
     outside = np.nonzero(np.abs(difference - difference[-1]) > tolerance)[0]
@@ -332,9 +330,10 @@ def extract(folder, vdd, dvdd):
                           ("vclk", "track", "hold_p", "hold_n", "out_p", "out_n"))
     settings = read_params(folder / "pedestal" / "pedestal_params.txt",
                            PEDESTAL_KEYS, ("levels",))
-    level_keys = [f"level_{k}_{what}" for k in range(settings["levels"]) for what in ("a", "end_s")]
-    settings = read_params(folder / "pedestal" / "pedestal_params.txt",
-                           PEDESTAL_KEYS + tuple(level_keys), ("levels",))
+    missing = [f"level_{k}_end_s" for k in range(settings["levels"])
+               if f"level_{k}_end_s" not in settings]
+    if missing:
+        raise MeasurementError(f"pedestal_params.txt: missing keys {missing}")
     parameters += from_pedestal(pedestal, settings, laws, transimpedance, vdd, dvdd)
 
     parameters.append(Parameter("OFFSET", 0.0, "nominal netlist, no mismatch"))

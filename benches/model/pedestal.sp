@@ -41,15 +41,10 @@ set wr_vecnames
 wrdata pedestal.txt vclk track enable gate_p gate_n hold_p hold_n out_p out_n
 
 echo "levels 5" > pedestal_params.txt
-echo "level_0_a -40e-6" >> pedestal_params.txt
 echo "level_0_end_s 812e-9" >> pedestal_params.txt
-echo "level_1_a -20e-6" >> pedestal_params.txt
 echo "level_1_end_s 962e-9" >> pedestal_params.txt
-echo "level_2_a 0" >> pedestal_params.txt
 echo "level_2_end_s 1112e-9" >> pedestal_params.txt
-echo "level_3_a 20e-6" >> pedestal_params.txt
 echo "level_3_end_s 1262e-9" >> pedestal_params.txt
-echo "level_4_a 40e-6" >> pedestal_params.txt
 echo "level_4_end_s 1410e-9" >> pedestal_params.txt
 echo "enable_s 100.1e-9" >> pedestal_params.txt
 echo "before_s 1e-9" >> pedestal_params.txt
