@@ -9,7 +9,10 @@
 * 1e15 Ohm arm leaves the switch alone to set the node. The layout labels
 * hold_p and hold_n, so the ties reach the extracted core too.
 
-.param hold_tie_ohm={1 + clock_state*1e15}
+* A deck can lower the track arm with alterparam hold_tie_track_ohm where the
+* 1e15 Ohm arm stops an operating point.
+.param hold_tie_track_ohm=1e15
+.param hold_tie_ohm={1 + clock_state*hold_tie_track_ohm}
 vhold_p  hold_level_p 0 dc 0
 rhold_p  hold_level_p hold_tie_p {hold_tie_ohm}
 lhold_p  hold_tie_p xdut.xcore.hold_p 1meg

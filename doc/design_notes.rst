@@ -242,8 +242,9 @@ The dynamics run of the model takes an operating point at -40, 0 and
 is 1e15 Ohm in series with 1 MH, the operating point at +40 uA failed after
 gmin and source stepping, and from scratch as well. The same deck without
 the tie converged at every level, so the conditioning of the tie was the
-cause. The run now carries its own tie with a 1 GOhm track arm, which moves
-V_H by under 1 uV through the closed switch. The levels are taken from -40
+cause. The shared tie now takes its track arm from the parameter
+hold_tie_track_ohm, 1e15 Ohm by default, and the run lowers it to 1 GOhm,
+which moves V_H by under 1 uV through the closed switch. The levels are taken from -40
 up, as in the headroom testbench.
 
 20. Output lag read through the common-mode loop

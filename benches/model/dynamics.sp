@@ -12,17 +12,11 @@ xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 
 itransducer inn inp dc 0 ac 1
 
-* Each hold node is tied to its level through 1 MH as in hold_tie.spice. Its
-* 1e15 Ohm track arm stops the track operating point at +40 uA with the
-* loops closed, so the track arm here is 1 GOhm, which moves V_H by under
-* 1 uV through the closed switch.
-.param hold_tie_ohm={1 + clock_state*1e9}
-vhold_p  hold_level_p 0 dc 0
-rhold_p  hold_level_p hold_tie_p {hold_tie_ohm}
-lhold_p  hold_tie_p xdut.xcore.hold_p 1meg
-vhold_n  hold_level_n 0 dc 0
-rhold_n  hold_level_n hold_tie_n {hold_tie_ohm}
-lhold_n  hold_tie_n xdut.xcore.hold_n 1meg
+* Each hold node is tied as in the stability testbenches. The tie's 1e15 Ohm
+* track arm stops the track operating point at +40 uA with the loops closed,
+* so this run lowers it to 1 GOhm, which moves V_H by under 1 uV through the
+* closed switch.
+.include ../hold_tie.spice
 iprobe_p 0 xdut.xcore.hold_p dc 0 ac 0
 iprobe_n 0 xdut.xcore.hold_n dc 0 ac 0
 
@@ -35,6 +29,7 @@ set collector = $curplot
 set columns = ( )
 set track_gates_p = ( )
 set track_gates_n = ( )
+alterparam hold_tie_track_ohm=1e9
 
 foreach state 1 0
   alterparam clock_state=$state
