@@ -93,8 +93,9 @@ sg13g2_stdcell (flow/README.rst).
 
 In power-down, with enable low and clk running at 20 MHz, the routed
 sequencer draws 0.30 uA from dvdd at the fast library corner (1.32 V,
--40 C), of which 0.025 uA is leakage. The figure is the flow's power report
-with the activity of a gate-level run, so the clock gate holds the
+-40 C), of which 0.025 uA is leakage (sequencer_flow testbench in the CI
+run of section 2). The figure is the flow's power report with the activity
+of a gate-level run, so the clock gate holds the
 sequencer under 1 uA. The clk net's own charge, 0.22 uA, is drawn by the
 driver of clk outside the macro.
 
