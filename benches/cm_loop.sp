@@ -16,18 +16,20 @@ itransducer inn inp dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
 +    gate_p gate_p gate_n gate_n
 +    x_p x_p x_n x_n outn outp trim_out trim_in
++    sum_p sum_p sum_n sum_n
 +    vdd vdd vdd vdd vdd open_top
 
 * ----------------------------------------------------------------------------
 * Tian probe
 * ----------------------------------------------------------------------------
-vprobe trim_out trim_in dc 0 ac 0
-iprobe 0 trim_out dc 0 ac 0
+vprobe_trim trim_out trim_in dc 0 ac 0
+iprobe_trim 0 trim_out dc 0 ac 0
 
 .option method=gear reltol=1e-4
 
 .control
-set probe_node = trim_out
+set probe_sides = ( trim )
+set probe_nodes = ( trim_out )
 .endc
 .include tian_probe.spice
 .end

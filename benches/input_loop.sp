@@ -17,6 +17,7 @@ itransducer inn inp dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
 +    stage_gate_p mirror_gate_p stage_gate_n mirror_gate_n
 +    x_p x_p x_n x_n outn outp trim trim
++    sum_p sum_p sum_n sum_n
 +    vdd vdd vdd vdd vdd open_top
 
 * ----------------------------------------------------------------------------

@@ -18,13 +18,16 @@ vmirror_meter vdd vdd_mirror dc 0
 vtia_meter    vdd vdd_tia    dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
 +    gate_p gate_p gate_n gate_n x_p x_p x_n x_n outn outp trim trim
++    sum_p sum_p sum_n sum_n
 +    vdd_bias vdd_clock vdd_input vdd_mirror vdd_tia open_top
 
 * awake for 1 us, then 10 us in power-down
 itransducer inn inp dc 0
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd} 1100n {dvdd} 1100.2n 0)
 
-.option method=gear reltol=1e-4
+* The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
+* from the 0.5 ns print step to 2 ns, so the step grows between clock edges.
+.option method=gear reltol=1e-4 chgtol=1e-13
 .save v(clk) i(vsupply) i(vbias_meter) i(vclock_meter) i(vinput_meter) i(vmirror_meter)
 +     i(vtia_meter) v(bias_en) v(gate_p) v(xdut.xcore.hold_p) v(x_p)
 
@@ -32,7 +35,7 @@ venable enable 0 pwl(0 0 100n 0 100.2n {dvdd} 1100n {dvdd} 1100.2n 0)
 set num_threads=1
 setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
 shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
-tran 0.5n 11100n
+tran 0.5n 11100n 0 2n
 
 * awake before, and in power-down after, in A and V
 meas tran clock_high max v(clk)

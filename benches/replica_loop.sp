@@ -1,6 +1,6 @@
 replica_loop testbench of nitcurrentsampler
 * ============================================================================
-* replica_loop.sp  replica PMOS loop of side p, Tian probe at x
+* replica_loop.sp  replica PMOS loops, Tian probe at x of each side
 * ============================================================================
 
 .include open_top.spice
@@ -12,19 +12,23 @@ replica_loop testbench of nitcurrentsampler
 itransducer inn inp dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
 +    gate_p gate_p gate_n gate_n
-+    x_out_p x_in_p x_n x_n outn outp trim trim
++    x_out_p x_in_p x_out_n x_in_n outn outp trim trim
++    sum_p sum_p sum_n sum_n
 +    vdd vdd vdd vdd vdd open_top
 
 * ----------------------------------------------------------------------------
-* Tian probe
+* Tian probes
 * ----------------------------------------------------------------------------
-vprobe x_out_p x_in_p dc 0 ac 0
-iprobe 0 x_out_p dc 0 ac 0
+vprobe_p x_out_p x_in_p dc 0 ac 0
+iprobe_p 0 x_out_p dc 0 ac 0
+vprobe_n x_out_n x_in_n dc 0 ac 0
+iprobe_n 0 x_out_n dc 0 ac 0
 
 .option method=gear reltol=1e-4
 
 .control
-set probe_node = x_out_p
+set probe_sides = ( p n )
+set probe_nodes = ( x_out_p x_out_n )
 .endc
 .include tian_probe.spice
 .end

@@ -1,10 +1,11 @@
 * ============================================================================
-* tian_probe.spice  Tian-probe AC runs of one loop at 0 and +-40 uA
+* tian_probe.spice  Tian-probe AC runs of loops at 0 and +-40 uA
 * ============================================================================
 
-* The including deck places vprobe from the driving side to the load side of
-* the break and iprobe into the driving side, and names that node in
-* probe_node before this file.
+* For each name in probe_sides the including deck places vprobe_NAME from the
+* driving side to the load side of a break and iprobe_NAME into the driving
+* side, and lists the driving nodes in probe_nodes in the same order, before
+* this file. One break is opened at a time, and the others stay closed.
 
 .control
 set num_threads=1
@@ -36,28 +37,35 @@ foreach level 0 40 -40
     quit 1
   end
 
-  set name = "track_{$load}"
-  alter iprobe acmag=0
-  alter vprobe acmag=1
-  ac dec 40 10k 10g
-  set voltage_plot = $curplot
-  alter vprobe acmag=0
-  alter iprobe acmag=1
-  ac dec 40 10k 10g
-  set current_plot = $curplot
+  set nodes = ( $probe_nodes )
+  foreach side $probe_sides
+    set probe_node = $nodes[1]
+    shift nodes
+    set name = "{$side}_track_{$load}"
 
-  setplot $collector
-  let frequency = {$voltage_plot}.frequency
-  let {$name}_v1_re = real({$voltage_plot}.v({$probe_node}))
-  let {$name}_v1_im = imag({$voltage_plot}.v({$probe_node}))
-  let {$name}_i1_re = real({$voltage_plot}.i(vprobe))
-  let {$name}_i1_im = imag({$voltage_plot}.i(vprobe))
-  let {$name}_v2_re = real({$current_plot}.v({$probe_node}))
-  let {$name}_v2_im = imag({$current_plot}.v({$probe_node}))
-  let {$name}_i2_re = real({$current_plot}.i(vprobe))
-  let {$name}_i2_im = imag({$current_plot}.i(vprobe))
-  set columns = ( $columns {$name}_v1_re {$name}_v1_im {$name}_i1_re {$name}_i1_im )
-  set columns = ( $columns {$name}_v2_re {$name}_v2_im {$name}_i2_re {$name}_i2_im )
+    alter iprobe_{$side} acmag=0
+    alter vprobe_{$side} acmag=1
+    ac dec 40 10k 10g
+    set voltage_plot = $curplot
+    alter vprobe_{$side} acmag=0
+    alter iprobe_{$side} acmag=1
+    ac dec 40 10k 10g
+    set current_plot = $curplot
+    alter iprobe_{$side} acmag=0
+
+    setplot $collector
+    let frequency = {$voltage_plot}.frequency
+    let {$name}_v1_re = real({$voltage_plot}.v({$probe_node}))
+    let {$name}_v1_im = imag({$voltage_plot}.v({$probe_node}))
+    let {$name}_i1_re = real({$voltage_plot}.i(vprobe_{$side}))
+    let {$name}_i1_im = imag({$voltage_plot}.i(vprobe_{$side}))
+    let {$name}_v2_re = real({$current_plot}.v({$probe_node}))
+    let {$name}_v2_im = imag({$current_plot}.v({$probe_node}))
+    let {$name}_i2_re = real({$current_plot}.i(vprobe_{$side}))
+    let {$name}_i2_im = imag({$current_plot}.i(vprobe_{$side}))
+    set columns = ( $columns {$name}_v1_re {$name}_v1_im {$name}_i1_re {$name}_i1_im )
+    set columns = ( $columns {$name}_v2_re {$name}_v2_im {$name}_i2_re {$name}_i2_im )
+  end
 end
 
 setplot $collector

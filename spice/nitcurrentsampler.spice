@@ -13,8 +13,7 @@ xclock clk sample_en bias_en track vdd vss clock_driver
 * ----------------------------------------------------------------------------
 * Input stages
 * ----------------------------------------------------------------------------
-xinp   inp gate_p vbp vbn vb3 bias_en vdd vss input_stage
-xinn   inn gate_n vbp vbn vb3 bias_en vdd vss input_stage
+xin    inp gate_p inn gate_n vbp vbn vb3 bias_en vdd vss input_stage
 
 * ----------------------------------------------------------------------------
 * Sampled mirror
@@ -28,7 +27,6 @@ xout   c_p c_n sum_p sum_n x_p x_n trim vbn bias_en enable vdd vss mirror_output
 * Transimpedance amplifiers
 * ----------------------------------------------------------------------------
 * Side p current leaves through outn, so outp - outn = 2 R_F i.
-xtiap  sum_p outn outn vref vtail vout bias_en vdd vss tia
-xtian  sum_n outp outp vref vtail vout bias_en vdd vss tia
+xtia   sum_p outn outn sum_n outp outp vref vtail vout bias_en vdd vss tia
 
 .ends nitcurrentsampler
