@@ -12,12 +12,14 @@ xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 * zero input through the ripple record, then +20 uA for the transimpedance
 itransducer inn inp pwl(0 0 2600n 0 2601n 20u)
 
-.option method=gear reltol=1e-4
+* The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
+* from the 0.1 ns print step to 1 ns, so the step grows between clock edges.
+.option method=gear reltol=1e-4 chgtol=1e-13
 .save v(outp) v(outn) v(clk)
 
 .control
 set num_threads=1
-tran 0.1n 3800n
+tran 0.1n 3800n 0 1n
 
 meas tran clock_high max v(clk)
 let threshold = clock_high / 2

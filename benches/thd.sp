@@ -20,14 +20,16 @@ xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 itransducer inn inp sin(0 40u 2.1875meg {tone_start})
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
 
-.option method=gear reltol=1e-4
+* The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
+* from the 0.1 ns print step to 1 ns, so the step grows between clock edges.
+.option method=gear reltol=1e-4 chgtol=1e-13
 .save v(outp) v(outn) v(clk) v(sample_en) v(bias_en) v(ready) i(vsupply) v(vdd)
 
 .control
 set num_threads=1
 setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
 shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
-tran 0.1n 4620n
+tran 0.1n 4620n 0 1n
 
 * woken by the sequencer
 meas tran clock_high max v(clk)
