@@ -21,14 +21,17 @@ xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 itransducer inn inp pwl(0 0 100n 0 100.2n 20u)
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
 
-.option method=gear reltol=1e-4
+* The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
+* from the 0.1 ns print step to 1 ns, so the step grows between clock edges.
+.option method=gear reltol=1e-4 chgtol=1e-13
 .save v(outp) v(outn) v(clk) v(sample_en) v(ready) v(iref)
 
 .control
 set num_threads=1
 setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
 shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
-tran 0.1n 2600n
+* 1.6 us still holds ten held samples after a wake-up at the 1 us limit
+tran 0.1n 1600n 0 1n
 
 * reference level just before enable
 meas tran iref_before_enable_v find v(iref) at=99n

@@ -5,7 +5,7 @@
 import sys
 
 from .script import main, read_params
-from .wakeup import wakeup_time
+from .wakeup import settling_margin, wakeup_time
 from .waveform import read_table
 
 PARAMETERS = ("enable_time_s", "late_s", "clock_threshold_v", "full_scale_ratio")
@@ -19,7 +19,13 @@ def measure(folder):
         params["clock_threshold_v"], params["late_s"], params["enable_time_s"],
         params["full_scale_ratio"])
     print(f"wakeup: {status}", file=sys.stderr)
-    return [("wakeup_ns", time * 1e9)]
+    settled, margin = settling_margin(
+        data["time"], data["vdiff"], data["vclk"], data["vsample"],
+        params["clock_threshold_v"], params["late_s"], params["enable_time_s"],
+        params["full_scale_ratio"])
+    return [("wakeup_ns", time * 1e9),
+            ("settled_ns", settled * 1e9),
+            ("settling_margin_ns", margin * 1e9)]
 
 
 if __name__ == "__main__":

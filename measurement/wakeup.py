@@ -28,6 +28,15 @@ def settled_index(values, tolerance):
     return index
 
 
+def held_after(t, v, clock_v, threshold, late, start):
+    """Read times and values of the holds whose falling clock edge comes
+    after start and whose late read lies inside the record."""
+    edges = crossings(t, clock_v, threshold, "fall")
+    edges = edges[(edges > start) & (edges + late <= t[-1])]
+    reads = edges + late
+    return reads, value_at(t, v, reads)
+
+
 def wakeup_time(t, v, clock_v, sample_v, ready_v, threshold, late, enable_time,
                 full_scale_ratio, fraction=0.01):
     """Time from enable to the first held sample after which every held
@@ -46,13 +55,10 @@ def wakeup_time(t, v, clock_v, sample_v, ready_v, threshold, late, enable_time,
     sample_on = crossings(t, sample_v, threshold, "rise")
     if not sample_on.size:
         return run_length, "sample_en never rises"
-    edges = crossings(t, clock_v, threshold, "fall")
-    edges = edges[(edges > sample_on[0]) & (edges + late <= t[-1])]
-    if edges.size < TRAILING + 1:
-        return run_length, f"only {edges.size} held samples after sample_en"
+    reads, values = held_after(t, v, clock_v, threshold, late, sample_on[0])
+    if reads.size < TRAILING + 1:
+        return run_length, f"only {reads.size} held samples after sample_en"
 
-    reads = edges + late
-    values = value_at(t, v, reads)
     tolerance = fraction * abs(values[-1]) * full_scale_ratio
     index = settled_index(values, tolerance)
     if index is None:
@@ -62,3 +68,42 @@ def wakeup_time(t, v, clock_v, sample_v, ready_v, threshold, late, enable_time,
     if ready_on.size and ready_on[0] < reads[index]:
         return run_length, "ready rises before the output has settled"
     return reads[index] - enable_time, "settled"
+
+
+def settling_margin(t, v, clock_v, sample_v, threshold, late, enable_time,
+                    full_scale_ratio, fraction=0.01):
+    """Time from enable until the tracked output stays within fraction of
+    full scale of its final value, and the margin from then to the rise of
+    sample_en.
+
+    Until sample_en rises the switch is closed, so the output tracks the
+    input without holds and is judged point by point. The final value is
+    the last held sample of the record. An output still outside the band
+    when sample_en rises takes the first settled held read as its settling
+    time, or the end of the record, so its margin comes out negative.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    sample_on = crossings(t, sample_v, threshold, "rise")
+    if not sample_on.size:
+        raise MeasurementError("sample_en never rises, so the settling has no margin")
+    sample_on = sample_on[0]
+    if not sample_on > enable_time:
+        raise MeasurementError("sample_en rises before enable")
+    reads, values = held_after(t, v, clock_v, threshold, late, sample_on)
+    if reads.size < TRAILING + 1:
+        raise MeasurementError(f"only {reads.size} held samples after sample_en, "
+                               f"need {TRAILING + 1} for a final value")
+
+    tolerance = fraction * abs(values[-1]) * full_scale_ratio
+    window = (t >= enable_time) & (t <= sample_on)
+    times = t[window]
+    outside = np.nonzero(np.abs(v[window] - values[-1]) > tolerance)[0]
+    if not outside.size:
+        settled = enable_time
+    elif outside[-1] < times.size - 1:
+        settled = times[outside[-1] + 1]
+    else:
+        index = settled_index(values, tolerance)
+        settled = t[-1] if index is None else reads[index]
+    return settled - enable_time, sample_on - settled

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measurement import MeasurementError
-from measurement.wakeup import TRAILING, settled_index, wakeup_time
+from measurement.wakeup import TRAILING, settled_index, settling_margin, wakeup_time
 from test_post import run, write_table
 
 PERIOD    = 50e-9
@@ -70,6 +70,40 @@ def test_no_sample_enable_gives_run_length():
     assert time == pytest.approx(t[-1] - 100e-9)
 
 
+def tracked_settle(settle_start, tau, final=0.2, fraction=0.01, ratio=2):
+    return settle_start + tau * math.log(final / (fraction * final * ratio))
+
+
+def test_tracked_settling_and_its_margin():
+    t, v, clock, sample, ready = record(200e-9, 50e-9, 600e-9, 2.5e-6)
+    settled, margin = settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
+    assert settled == pytest.approx(tracked_settle(200e-9, 50e-9) - 100e-9, abs=0.3e-9)
+    assert margin == pytest.approx(600e-9 - tracked_settle(200e-9, 50e-9), abs=0.3e-9)
+
+
+def test_late_settling_takes_the_held_read_and_a_negative_margin():
+    t, v, clock, sample, ready = record(200e-9, 200e-9, 600e-9, 2.9e-6)
+    settled, margin = settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
+    read = expected_read(200e-9, 200e-9, 600e-9)
+    assert margin == pytest.approx(600e-9 - read, abs=0.5e-9)
+    assert margin < 0
+    assert settled == pytest.approx(read - 100e-9, abs=0.5e-9)
+
+
+def test_tracked_settling_takes_the_last_excursion():
+    t, v, clock, sample, ready = record(200e-9, 50e-9, 600e-9, 2.5e-6)
+    v = np.where((t > 500e-9) & (t < 505e-9), 0.1, v)
+    settled, margin = settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
+    assert settled == pytest.approx(405e-9, abs=0.3e-9)
+    assert margin == pytest.approx(95e-9, abs=0.3e-9)
+
+
+def test_settling_margin_needs_sample_enable():
+    t, v, clock, sample, ready = record(200e-9, 50e-9, 5e-6, 5e-6)
+    with pytest.raises(MeasurementError):
+        settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
+
+
 def test_settled_index_takes_the_last_excursion():
     good = [1.0] * (TRAILING + 5)
     values = [5.0] + good[:3] + [5.0] + good
@@ -100,6 +134,9 @@ def test_post_wakeup_reads_its_files(tmp_path):
     assert result.returncode == 0, result.stderr
     expected = (expected_read(200e-9, 100e-9, 600e-9) - 100e-9) * 1e9
     assert figures["wakeup_ns"] == pytest.approx(expected, abs=0.5)
+    settle = tracked_settle(200e-9, 100e-9)
+    assert figures["settled_ns"] == pytest.approx((settle - 100e-9) * 1e9, abs=0.5)
+    assert figures["settling_margin_ns"] == pytest.approx((600e-9 - settle) * 1e9, abs=0.5)
 
 
 def test_post_wakeup_fails_without_its_record(tmp_path):
