@@ -28,22 +28,25 @@ vsum_n mirror_sum_n sum_n dc 0
 * the input stages, the core, the mirror output and the amplifiers are judged
 * on shadow copies in the testbench. Unity-gain sources copy the leaf's
 * terminal voltages onto them, and they load nothing. Their sizes must follow
-* the leaf's netlist. Ib1r takes the source voltage of the Ib1 sink, whose
-* footer has the same density. For M2 the drain-to-gate voltage is printed,
+* the leaf's netlist. They take no mismatch draw of their own (mm_ok=0), so
+* in a sampled run they give the margin of a nominal device at the sampled
+* terminal voltages, and the margin row is judged without mismatch. Ib1r
+* takes the source voltage of the Ib1 sink, whose footer has the same
+* density. For M2 the drain-to-gate voltage is printed,
 * a lower bound of its margin by one threshold. M1 is a diode and always
 * saturated.
 .subckt shadow_nmos d g s b w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 ecopy_d copy_d 0 d 0 1
 ecopy_g copy_g 0 g 0 1
 ecopy_s copy_s 0 s 0 1
-xm      copy_d copy_g copy_s b sg13_lv_nmos w={w} l={l} ng={ng} as={as} ad={ad} ps={ps} pd={pd}
+xm      copy_d copy_g copy_s b sg13_lv_nmos w={w} l={l} ng={ng} as={as} ad={ad} ps={ps} pd={pd} mm_ok=0
 .ends shadow_nmos
 
 .subckt shadow_pmos d g s b w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 ecopy_d copy_d 0 d 0 1
 ecopy_g copy_g 0 g 0 1
 ecopy_s copy_s 0 s 0 1
-xm      copy_d copy_g copy_s b sg13_lv_pmos w={w} l={l} ng={ng} as={as} ad={ad} ps={ps} pd={pd}
+xm      copy_d copy_g copy_s b sg13_lv_pmos w={w} l={l} ng={ng} as={as} ad={ad} ps={ps} pd={pd} mm_ok=0
 .ends shadow_pmos
 
 * input stages

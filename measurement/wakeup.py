@@ -80,20 +80,25 @@ def settling_margin(t, v, clock_v, sample_v, threshold, late, enable_time,
     input without holds and is judged point by point. The final value is
     the last held sample of the record. An output still outside the band
     when sample_en rises takes the first settled held read as its settling
-    time, or the end of the record, so its margin comes out negative.
+    time, or the end of the record, so its margin comes out negative. A
+    record with no sample_en, or too few holds for a final value, gives the
+    run length as the settling time and its negative as the margin.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
+    run_length = t[-1] - enable_time
+    if not run_length > 0:
+        raise MeasurementError("the record ends before enable rises")
+
     sample_on = crossings(t, sample_v, threshold, "rise")
     if not sample_on.size:
-        raise MeasurementError("sample_en never rises, so the settling has no margin")
+        return run_length, -run_length
     sample_on = sample_on[0]
     if not sample_on > enable_time:
         raise MeasurementError("sample_en rises before enable")
     reads, values = held_after(t, v, clock_v, threshold, late, sample_on)
     if reads.size < TRAILING + 1:
-        raise MeasurementError(f"only {reads.size} held samples after sample_en, "
-                               f"need {TRAILING + 1} for a final value")
+        return run_length, -run_length
 
     tolerance = fraction * abs(values[-1]) * full_scale_ratio
     window = (t >= enable_time) & (t <= sample_on)

@@ -98,8 +98,21 @@ def test_tracked_settling_takes_the_last_excursion():
     assert margin == pytest.approx(95e-9, abs=0.3e-9)
 
 
-def test_settling_margin_needs_sample_enable():
+def test_no_sample_enable_gives_a_negative_margin():
     t, v, clock, sample, ready = record(200e-9, 50e-9, 5e-6, 5e-6)
+    settled, margin = settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
+    assert settled == pytest.approx(t[-1] - 100e-9)
+    assert margin == pytest.approx(-(t[-1] - 100e-9))
+
+
+def test_too_few_holds_give_a_negative_margin():
+    t, v, clock, sample, ready = record(200e-9, 50e-9, 1.2e-6, 5e-6, stop=1.6e-6)
+    settled, margin = settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
+    assert margin == pytest.approx(-(t[-1] - 100e-9))
+
+
+def test_settling_margin_rejects_sample_enable_before_enable():
+    t, v, clock, sample, ready = record(200e-9, 50e-9, 50e-9, 5e-6)
     with pytest.raises(MeasurementError):
         settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
 
@@ -137,6 +150,20 @@ def test_post_wakeup_reads_its_files(tmp_path):
     settle = tracked_settle(200e-9, 100e-9)
     assert figures["settled_ns"] == pytest.approx((settle - 100e-9) * 1e9, abs=0.5)
     assert figures["settling_margin_ns"] == pytest.approx((600e-9 - settle) * 1e9, abs=0.5)
+
+
+def test_post_wakeup_prints_every_figure_without_sample_enable(tmp_path):
+    t, v, clock, sample, ready = record(200e-9, 100e-9, 5e-6, 5e-6, stop=1.6e-6)
+    write_table(tmp_path / "wakeup.txt",
+                {"time": t, "vclk": clock, "vdiff": v, "vsample": sample, "vready": ready})
+    (tmp_path / "wakeup_params.txt").write_text(
+        "enable_time_s 100e-9\nlate_s 23.75e-9\nclock_threshold_v 0.6\nfull_scale_ratio 2\n")
+    result, figures = run("post_wakeup", tmp_path)
+    assert result.returncode == 0, result.stderr
+    run_length = (t[-1] - 100e-9) * 1e9
+    assert figures["wakeup_ns"] == pytest.approx(run_length, abs=0.5)
+    assert figures["settling_margin_ns"] == pytest.approx(-run_length, abs=0.5)
+    assert "sample_en never rises" in result.stderr
 
 
 def test_post_wakeup_fails_without_its_record(tmp_path):
