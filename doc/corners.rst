@@ -98,3 +98,47 @@ active power (mW), worst               3.02          4.13
 The THD stretch of -54 dBc, which the specification sets at typical, would
 also hold at ss_cold on every sample. The offset limit is the specification's
 at typical, and the sigma at these two corners is given for comparison.
+
+5. Testbench cost
+=================
+
+The transient testbenches now give ngspice a step limit of 1 ns (2 ns in
+the power-down run) and a charge tolerance of 0.1 pC, and the wake-up record
+ends at 1.6 us in place of 2.6 us (design notes, section 24). The table
+below gives the CPU time (user and system) of one ngspice run before and
+after, each run on its own deck as signoff wrote it, with up to eight runs
+in parallel on 8 cores. The decks before are those of commit 1996069.
+
+=================  ===========  ============  ============
+Testbench          Corner       Before (s)    After (s)
+=================  ===========  ============  ============
+thd                tt           151.8         47.5
+thd                ss_cold      161.5         48.9
+ripple             ss_cold      96.8          25.2
+offset             tt           24.1          7.1
+wakeup             ss_cold      81.5          18.3
+powerdown          ff_hot       97.1          41.3
+=================  ===========  ============  ============
+
+Each changed testbench was compared on its row's own statistic at its
+binding corner, on the same fixed-seed mismatch samples, before (commit
+1996069) and after (commit 3b94025). Both sets ran by ``signoff sim`` with
+the core extracted. The leaves input_stage and tia were split into their
+new form between the two, with the device order kept, so the samples draw
+the same mismatch. Every figure moved by less than the 0.3 dB or 2 % that
+this comparison allows.
+
+==============================  ===========  ==========  ==========  ==========
+Statistic                       Corner       Before      After       Change
+==============================  ===========  ==========  ==========  ==========
+THD, worst of 5 (dBc)           tt           -59.946     -59.928     0.018 dB
+THD, worst of 5 (dBc)           ss_cold      -54.800     -54.765     0.035 dB
+Ripple error, worst of 5 (uA)   ss_cold      0.05078     0.05074     0.08 %
+Offset sigma, 30 samples (uA)   tt           1.26014     1.26015     0.001 %
+Wake-up settling time (ns)      ss_cold      450.2       450.1       0.02 %
+Power-down current (uA)         ff_hot       0.04834     0.04829     0.1 %
+==============================  ===========  ==========  ==========  ==========
+
+The wake-up settling time before was taken from the 2.6 us record of commit
+1996069 by the new measurement. The power-down run has no mismatch samples,
+and its figure is the nominal one.

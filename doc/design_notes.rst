@@ -289,3 +289,17 @@ built on the gated clock behind the clock gate, and timing repair after it
 runs in the post-tree hook with the SDC read again, which placed hold
 buffers. The routed block now holds 0.118 ns of hold slack at the fast
 corner with the 5 % derate (flow notes, section 5).
+
+24. Transient steps held at the print step
+==========================================
+
+A thd run at tt took 150 s of CPU, and the transient testbenches took most
+of the CI run. ngspice takes the print step as its step limit when the tran
+line gives none, so every step was held at 0.1 ns, and between clock edges
+the default charge tolerance of 10 fC kept the step near 30 ps on the small
+device charges. A 2 ns limit alone stopped the thd run at tt with 'timestep
+too small' at 1.21 us. The transient testbenches now give a step limit of
+1 ns (2 ns for the 11 us power-down run) and a charge tolerance of 0.1 pC.
+A thd run takes 48 s, and THD, ripple, offset and the wake-up settling time
+moved by less than 0.04 dB or 0.3 % on the same mismatch samples (corner
+record, section 5).

@@ -313,3 +313,124 @@ review. It has not been read by a reader outside the design.
    * - The record patch that widens one M5 named the old leaf.
      - The patch now applies to mirror_output.
      - make ripple-asymmetry.
+
+6. Testbenches and leaves before drawing
+========================================
+
+Before input_stage, mirror_output and tia are drawn, the plan to cut the CI
+run's cost and to make every testbench survive extraction was read by one
+reader with no part in it, by reading only. Its cases are listed below with
+the fix that the design now carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The loop testbenches included only the top wiring, so a configuration
+       that lists one drawn leaf would leave the other blocks undefined and
+       fail its stability row at every corner.
+     - serious
+     - benches/blocks.spice includes every block netlist, and both the
+       analog top (macro.spice) and the opened top (open_top.spice) include
+       it. signoff replaces the copy of each listed leaf.
+     - input_loop, replica_loop, tia_loop, cm_loop, headroom and powerdown
+       testbenches in CI. A configuration listing one leaf is not built
+       yet, so this is not yet run with a leaf alone.
+   * - P2
+     - The headroom testbench read operating points inside input_stage,
+       mirror_output and tia by instance name, and extraction renumbers
+       devices.
+     - serious
+     - Every biased device of those leaves is judged on a shadow copy
+       driven by unity-gain copies of the leaf's net voltages, and the
+       common-mode current comes from ammeters at the summing nodes. Only
+       bias_distribution devices are still read by name. The inner nets
+       that the shadows read must be labelled in each layout (layout notes,
+       section 5).
+     - headroom testbench, which gave the same margins at tt as before to
+       the last printed digit and the same common-mode current within
+       1e-4 uA.
+   * - P3
+     - The planted C1 slip patches the input stage's netlist, which is only
+       the LVS reference once the input stage is simulated from its layout.
+     - serious
+     - Not built yet, because the input stage is not drawn. The patch now
+       slips C1 of both sides in the two-sided leaf and still fails the
+       input loop row (32.1 deg at tt). It moves into the layout script
+       when the input stage is drawn.
+     - the planted fault loop_capacitor_decimal_slip in CI.
+   * - P4
+     - A comparison of nominal ripple and offset figures before and after
+       a testbench change would compare numerical noise.
+     - minor
+     - Each changed testbench was compared on its row's statistic at its
+       binding corner, on the same mismatch samples.
+     - comparison table of the corner record, section 5.
+   * - P5
+     - Bringing CI only to the 100 CPU-minute budget would leave nothing for
+       the three drawn leaves that follow.
+     - minor
+     - The transient testbenches run on a 1 ns step limit with a 0.1 pC
+       charge tolerance (design notes, section 24), with every row, sample,
+       corner and planted fault kept.
+     - the clean-clone CI run timed in the README.
+   * - P6
+     - The replica loop was probed on side p alone, while mirror_output is
+       to be drawn with both sides.
+     - minor
+     - replica_loop and tia_loop now probe each side in turn with the other
+       side's loop closed.
+     - replica_loop and tia_loop testbenches, six cases each.
+   * - P7
+     - The wake-up figure of 558.75 ns at every corner is fixed by the
+       minimum wait and shows no margin for a corner whose bias settles
+       late.
+     - minor
+     - The wakeup testbench also prints the time at which the tracked output
+       stays within 1 % of full scale of its final value, and its margin to
+       the rise of sample_en. The design rows wakeup_margin and
+       wakeup_margin_iref hold it at 50 ns, one clock cycle, at every
+       corner.
+     - wakeup testbench at every corner, with the reference on and late.
+
+The changed testbenches and the two-sided leaves were then read by one
+reader outside the change against the commit before it, for a figure that
+changed meaning. It found the leaves' nets, sizes and device order, the 34
+shadow devices and their net paths, the ammeter sign, the Tian-probe cases,
+the C1 patch and the shortened wake-up record sound, and it reported the
+two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P8
+     - The wake-up post script stopped without any figure when sample_en
+       never rose or too few holds followed it, where it had printed the
+       run length as the wake-up figure.
+     - minor
+     - Every wake-up figure is printed again. Such a record gives the run
+       length as the settling time and its negative as the margin.
+     - pytest cases of the wake-up measurement, including the post script
+       on a record without sample_en.
+   * - P9
+     - In a sampled headroom run the shadow devices took mismatch draws of
+       their own, so the printed margins belonged to no device of the
+       macro. At ss_cold the Ib1 sink of side p carried 231.5 uA and its
+       shadow 229.2 uA in one sample.
+     - minor
+     - The shadows take no mismatch (mm_ok=0), so a sampled run gives the
+       margin of a nominal device at the sampled terminal voltages, and the
+       headroom row is judged without mismatch, as before.
+     - headroom testbench, row headroom at every corner.

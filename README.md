@@ -37,11 +37,11 @@ clk. The blocks are listed below, one file each.
 
 | Block | File | Contents |
 |---|---|---|
-| input_stage (x2) | spice/input_stage.spice | top PMOS source, CG PMOS M3, Ib1 sink, loop capacitor C1 |
+| input_stage | spice/input_stage.spice | top PMOS sources, CG PMOS M3, Ib1 sinks and loop capacitors C1 of both sides |
 | sampled_mirror (drawn) | spice/sampled_mirror.spice, layout/sampled_mirror.py | M1, M2 and their footers, switches, hold capacitors, replicas M3r with their sinks, both sides |
 | mirror_output | spice/mirror_output.spice | M4, M5, J_sub, trim sources, C_X, load-gate pull-ups, enable buffer of both leaves |
 | bias_distribution | spice/bias_distribution.spice | bias lines from iref, vb3 referred to vdd, common-mode loop |
-| tia (x2) | spice/tia.spice | two-stage Miller OTA with 5 kΩ rppd and 0.4 pF feedback |
+| tia | spice/tia.spice | two two-stage Miller OTAs, each with 5 kΩ rppd and 0.4 pF feedback |
 | clock_driver | spice/clock_driver.spice | track = bias_en and (clk or not sample_en), thick-oxide |
 | analog top | spice/nitcurrentsampler.spice | instances and the joins of every loop |
 | wakeup_sequencer | rtl/wakeup_sequencer.sv | clock gate, enable synchroniser, wait counter |
