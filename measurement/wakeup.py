@@ -28,13 +28,22 @@ def settled_index(values, tolerance):
     return index
 
 
-def held_after(t, v, clock_v, threshold, late, start):
-    """Read times and values of the holds whose falling clock edge comes
-    after start and whose late read lies inside the record."""
+def held_after_sample_enable(t, v, clock_v, sample_v, threshold, late, enable_time):
+    """Run length from enable, the rise of sample_en (None if it never
+    rises), and the read times and values of the holds whose falling clock
+    edge comes after it and whose late read lies inside the record."""
+    t = np.asarray(t, dtype=float)
+    run_length = t[-1] - enable_time
+    if not run_length > 0:
+        raise MeasurementError("the record ends before enable rises")
+
+    sample_on = crossings(t, sample_v, threshold, "rise")
+    if not sample_on.size:
+        return run_length, None, np.empty(0), np.empty(0)
     edges = crossings(t, clock_v, threshold, "fall")
-    edges = edges[(edges > start) & (edges + late <= t[-1])]
+    edges = edges[(edges > sample_on[0]) & (edges + late <= t[-1])]
     reads = edges + late
-    return reads, value_at(t, v, reads)
+    return run_length, sample_on[0], reads, value_at(t, v, reads)
 
 
 def wakeup_time(t, v, clock_v, sample_v, ready_v, threshold, late, enable_time,
@@ -47,15 +56,10 @@ def wakeup_time(t, v, clock_v, sample_v, ready_v, threshold, late, enable_time,
     DC input of the run. Returns the run length, measured from enable, when
     no sample settles or ready rises before the settled sample.
     """
-    t = np.asarray(t, dtype=float)
-    run_length = t[-1] - enable_time
-    if not run_length > 0:
-        raise MeasurementError("the record ends before enable rises")
-
-    sample_on = crossings(t, sample_v, threshold, "rise")
-    if not sample_on.size:
+    run_length, sample_on, reads, values = held_after_sample_enable(
+        t, v, clock_v, sample_v, threshold, late, enable_time)
+    if sample_on is None:
         return run_length, "sample_en never rises"
-    reads, values = held_after(t, v, clock_v, threshold, late, sample_on[0])
     if reads.size < TRAILING + 1:
         return run_length, f"only {reads.size} held samples after sample_en"
 
@@ -86,19 +90,12 @@ def settling_margin(t, v, clock_v, sample_v, threshold, late, enable_time,
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
-    run_length = t[-1] - enable_time
-    if not run_length > 0:
-        raise MeasurementError("the record ends before enable rises")
-
-    sample_on = crossings(t, sample_v, threshold, "rise")
-    if not sample_on.size:
+    run_length, sample_on, reads, values = held_after_sample_enable(
+        t, v, clock_v, sample_v, threshold, late, enable_time)
+    if sample_on is None or reads.size < TRAILING + 1:
         return run_length, -run_length
-    sample_on = sample_on[0]
     if not sample_on > enable_time:
         raise MeasurementError("sample_en rises before enable")
-    reads, values = held_after(t, v, clock_v, threshold, late, sample_on)
-    if reads.size < TRAILING + 1:
-        return run_length, -run_length
 
     tolerance = fraction * abs(values[-1]) * full_scale_ratio
     window = (t >= enable_time) & (t <= sample_on)

@@ -137,12 +137,16 @@ def test_settled_index_rejects_garbled_input():
         settled_index([1.0] * (TRAILING + 2), 0.0)
 
 
+def write_run(folder, t, v, clock, sample, ready):
+    write_table(folder / "wakeup.txt",
+                {"time": t, "vclk": clock, "vdiff": v, "vsample": sample, "vready": ready})
+    (folder / "wakeup_params.txt").write_text(
+        "enable_time_s 100e-9\nlate_s 23.75e-9\nclock_threshold_v 0.6\nfull_scale_ratio 2\n")
+
+
 def test_post_wakeup_reads_its_files(tmp_path):
     t, v, clock, sample, ready = record(200e-9, 100e-9, 600e-9, 2.5e-6)
-    write_table(tmp_path / "wakeup.txt",
-                {"time": t, "vclk": clock, "vdiff": v, "vsample": sample, "vready": ready})
-    (tmp_path / "wakeup_params.txt").write_text(
-        "enable_time_s 100e-9\nlate_s 23.75e-9\nclock_threshold_v 0.6\nfull_scale_ratio 2\n")
+    write_run(tmp_path, t, v, clock, sample, ready)
     result, figures = run("post_wakeup", tmp_path)
     assert result.returncode == 0, result.stderr
     expected = (expected_read(200e-9, 100e-9, 600e-9) - 100e-9) * 1e9
@@ -154,10 +158,7 @@ def test_post_wakeup_reads_its_files(tmp_path):
 
 def test_post_wakeup_prints_every_figure_without_sample_enable(tmp_path):
     t, v, clock, sample, ready = record(200e-9, 100e-9, 5e-6, 5e-6, stop=1.6e-6)
-    write_table(tmp_path / "wakeup.txt",
-                {"time": t, "vclk": clock, "vdiff": v, "vsample": sample, "vready": ready})
-    (tmp_path / "wakeup_params.txt").write_text(
-        "enable_time_s 100e-9\nlate_s 23.75e-9\nclock_threshold_v 0.6\nfull_scale_ratio 2\n")
+    write_run(tmp_path, t, v, clock, sample, ready)
     result, figures = run("post_wakeup", tmp_path)
     assert result.returncode == 0, result.stderr
     run_length = (t[-1] - 100e-9) * 1e9
