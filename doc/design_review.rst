@@ -398,13 +398,19 @@ the fix that the design now carries.
        wakeup_margin_iref hold it at 50 ns, one clock cycle, at every
        corner.
      - wakeup testbench at every corner, with the reference on and late.
+       The rows miss at ss_hot, where the output settles 27 ns after
+       sample_en (design notes, section 25), and stand in the pending
+       list.
 
 The changed testbenches and the two-sided leaves were then read by one
 reader outside the change against the commit before it, for a figure that
 changed meaning. It found the leaves' nets, sizes and device order, the 34
 shadow devices and their net paths, the ammeter sign, the Tian-probe cases,
 the C1 patch and the shortened wake-up record sound, and it reported the
-two cases below.
+two cases below. It read the first form of the settling measurement, which
+judged the output only until sample_en and fell back to the first settled
+held read. That form was replaced afterwards by one that judges the output
+over the whole record, when ss_hot turned out to settle after sample_en.
 
 .. list-table::
    :header-rows: 1

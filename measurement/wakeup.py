@@ -76,17 +76,18 @@ def wakeup_time(t, v, clock_v, sample_v, ready_v, threshold, late, enable_time,
 
 def settling_margin(t, v, clock_v, sample_v, threshold, late, enable_time,
                     full_scale_ratio, fraction=0.01):
-    """Time from enable until the tracked output stays within fraction of
-    full scale of its final value, and the margin from then to the rise of
+    """Time from enable until the output stays within fraction of full
+    scale of its final value, and the margin from then to the rise of
     sample_en.
 
-    Until sample_en rises the switch is closed, so the output tracks the
-    input without holds and is judged point by point. The final value is
-    the last held sample of the record. An output still outside the band
-    when sample_en rises takes the first settled held read as its settling
-    time, or the end of the record, so its margin comes out negative. A
-    record with no sample_en, or too few holds for a final value, gives the
-    run length as the settling time and its negative as the margin.
+    The output is judged point by point over the whole record. Until
+    sample_en rises the switch is closed and the output tracks the input;
+    after it the output is held and tracked in turn, and the pedestal
+    between the two stays well inside the band. The final value is the last
+    held sample of the record. An output that settles after sample_en gives
+    a negative margin. A record with no sample_en, or too few holds for a
+    final value, gives the run length as the settling time and its negative
+    as the margin.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -98,14 +99,13 @@ def settling_margin(t, v, clock_v, sample_v, threshold, late, enable_time,
         raise MeasurementError("sample_en rises before enable")
 
     tolerance = fraction * abs(values[-1]) * full_scale_ratio
-    window = (t >= enable_time) & (t <= sample_on)
-    times = t[window]
-    outside = np.nonzero(np.abs(v[window] - values[-1]) > tolerance)[0]
+    after = t >= enable_time
+    times = t[after]
+    outside = np.nonzero(np.abs(v[after] - values[-1]) > tolerance)[0]
     if not outside.size:
         settled = enable_time
     elif outside[-1] < times.size - 1:
         settled = times[outside[-1] + 1]
     else:
-        index = settled_index(values, tolerance)
-        settled = t[-1] if index is None else reads[index]
+        settled = t[-1]
     return settled - enable_time, sample_on - settled

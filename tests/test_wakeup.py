@@ -81,13 +81,20 @@ def test_tracked_settling_and_its_margin():
     assert margin == pytest.approx(600e-9 - tracked_settle(200e-9, 50e-9), abs=0.3e-9)
 
 
-def test_late_settling_takes_the_held_read_and_a_negative_margin():
+def test_settling_after_sample_enable_gives_a_negative_margin():
     t, v, clock, sample, ready = record(200e-9, 200e-9, 600e-9, 2.9e-6)
     settled, margin = settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
-    read = expected_read(200e-9, 200e-9, 600e-9)
-    assert margin == pytest.approx(600e-9 - read, abs=0.5e-9)
+    assert settled == pytest.approx(tracked_settle(200e-9, 200e-9) - 100e-9, abs=0.3e-9)
+    assert margin == pytest.approx(600e-9 - tracked_settle(200e-9, 200e-9), abs=0.3e-9)
     assert margin < 0
-    assert settled == pytest.approx(read - 100e-9, abs=0.5e-9)
+
+
+def test_an_output_never_settled_gives_the_record_end():
+    t, v, clock, sample, ready = record(200e-9, 50e-9, 600e-9, 2.5e-6)
+    v = np.where(t > 2.97e-6, v + 0.01, v)
+    settled, margin = settling_margin(t, v, clock, sample, THRESHOLD, LATE, 100e-9, 2)
+    assert settled == pytest.approx(t[-1] - 100e-9)
+    assert margin == pytest.approx(600e-9 - t[-1], abs=0.3e-9)
 
 
 def test_tracked_settling_takes_the_last_excursion():
