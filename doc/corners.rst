@@ -142,3 +142,36 @@ Power-down current (uA)         ff_hot       0.04834     0.04829     0.1 %
 The wake-up settling time before was taken from the 2.6 us record of commit
 1996069 by the new measurement. The power-down run has no mismatch samples,
 and its figure is the nominal one.
+
+The table below gives the CPU time of each testbench over the whole CI run,
+with every row, sample, corner and planted fault. The figures after come
+from the clean-clone run of commit 5f6bcb8 with an empty HOME, read per
+process from /proc while it ran. Those before are the run folders' times of
+the clean-clone run of commit 1996069 (tool notes for this machine, section
+5), which gave only the four largest testbenches one by one.
+
+=============================================  ======  ============  ============
+Testbench                                      Runs    Before (min)  After (min)
+=============================================  ======  ============  ============
+thd, macro configuration                       25      72            19.1
+ripple                                         20      36            8.4
+offset                                         30      13            3.8
+input_loop                                     5                     3.5
+input_loop under the planted C1 slip           5                     3.4
+thd, drawn core configuration                  4                     2.9
+headroom                                       30                    2.8
+wakeup                                         10      15            2.4
+model under the planted M3r bias               1                     2.2
+model                                          1                     2.0
+tia_loop                                       5                     1.8
+replica_loop                                   5                     1.8
+powerdown                                      2                     1.3
+sequencer testbench, and under its fault       2                     2.4
+cm_loop                                        5                     1.1
+noise                                          1                     0.2
+the rest, by difference                                              2.4
+Whole run, by time                                     176           61.4
+=============================================  ======  ============  ============
+
+The whole run took 9.6 minutes wall on 8 cores, against 28 minutes before.
+

@@ -95,7 +95,7 @@ at ff. ff_hot_low_logic is ff_hot with dvdd at 1.08 V.
 
 The table gives every row of the specification and the rows that the design
 adds, at each corner where the row is run. All figures come from one run of
-``.ci/run`` on a clean clone of commit e7ed004 (2026-12-25), which runs
+``.ci/run`` on a clean clone of commit 5f6bcb8 (2026-12-25), which runs
 ``signoff run`` on both configurations in signoff/. Transistor figures are
 ngspice runs with the sampled mirror from its extracted layout (capacitance
 only) and every other block as a schematic (source "extracted core"). Rows
@@ -108,7 +108,7 @@ Characteristic                       Limit        tt        ss_cold   ss_hot    
 ===================================  ===========  ========  ========  ========  ========  ==============
 THD, 2.1875 MHz, 40 uA (dBc)         ≤ -46        -59.9     -54.8     -54.1     -59.4     extracted core
 THD stretch (dBc)                    ≤ -54        -59.9                                   extracted core
-Sample error (% of full scale)       ≤ 1          0.11      0.23      0.24      0.12      extracted core
+Sample error (% of full scale)       ≤ 1          0.11      0.23      0.23      0.12      extracted core
 Offset sigma, 30 samples (uA)        ≤ 1.5        1.26                                    extracted core
 Noise, 0.1 to 10 MHz (uA rms)        ≤ 0.15                           0.056               extracted core
 Sampled noise, design row (uA rms)   ≤ 0.15                           0.086               extracted core
@@ -116,6 +116,8 @@ Ripple error, 10 mV at 1 MHz (uA)    ≤ 0.4        0.016     0.051     0.029   
 Ripple stretch (uA)                  ≤ 0.13       0.016     0.051     0.029     0.006     extracted core
 Wake-up (ns)                         ≤ 1000       559       559       559       559       extracted core
 Wake-up, iref late, design row (ns)  ≤ 1000       559       559       559       559       extracted core
+Settling margin, design row (ns)     ≥ 50         72.8      60.2      -27.0     76.4      extracted core
+Same, iref late, design row (ns)     ≥ 50         54.4      60.5      -31.7     77.5      extracted core
 Power-down current of vdd (uA)       ≤ 0.5                                      0.048     extracted core
 Active power (mW)                    ≤ 5          3.48                                    extracted core
 Input loop margin (deg)              ≥ 45         65.3      68.9      71.1      63.4      extracted core
@@ -125,7 +127,7 @@ Common-mode loop margin (deg)        ≥ 45         70.5      59.4      70.2    
 Common-mode current into a TIA (uA)  ≤ 4          1.77      0.86      1.33      3.16      extracted core
 Saturation margin, least (mV)        ≥ 0          51.2      51.9      14.7      15.8      extracted core
 Model THD (dBc)                      ≤ -46        -60.2                                   model
-Model against transistors (dB)       ≤ 3          0.86                                    model
+Model against transistors (dB)       ≤ 3          0.84                                    model
 Sequencer testbench failures         ≤ 0          0                                       RTL in Icarus
 Unknown outputs after reset          ≤ 0          0                                       RTL in Icarus
 Route violations                     ≤ 0          0                                       routed block
@@ -134,9 +136,9 @@ Hold slack, worst corner (ns)        ≥ 0          0.118                       
 ===================================  ===========  ========  ========  ========  ========  ==============
 
 With vdd at 1.32 V and dvdd at 1.08 V (ff_hot_low_logic) the THD is
--59.4 dBc and the power-down current 0.048 uA, the same as at ff_hot. The
-loop margins, the wake-up, the common-mode current and the saturation margin
-there equal their ff_hot figures.
+-59.4 dBc and the power-down current 0.047 uA, against 0.048 uA at ff_hot.
+The loop margins, the wake-up, the common-mode current and the saturation
+margin there equal their ff_hot figures, and the settling margin is 76.3 ns.
 
 The sampled-noise row folds the full-band track noise of the hold nodes into
 the band and takes kT/C at the best-case capacitor corner, so it errs high.
@@ -145,10 +147,12 @@ record at tt, both computed by the same FFT code. The sequencer's setup and
 hold slack are the worse of the flow's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) library corners, each with a 5 % derate.
 
-The saturation margin misses at two crossings outside the sign-off corners,
-ff with the worst-case resistor (-32.9 mV, M3r) and ss with the best-case
-resistor (-20.7 mV, M4), where every other row holds. This case is open. The
-crossing and 30-sample records are in the corner record.
+The settling margin misses at ss_hot, where the output settles after
+sample_en (section 5), and is open. The saturation margin misses at two
+crossings outside the sign-off corners, ff with the worst-case resistor
+(-32.9 mV, M3r) and ss with the best-case resistor (-20.7 mV, M4), where
+every other row holds. This case is open too. The crossing and 30-sample
+records are in the corner record.
 
 5. Wake-up sequence
 ===================
@@ -170,6 +174,28 @@ ready rises        two cycles after sample_en              710.4 ns
 The wake-up row measures from enable to the held output within 1 % of full
 scale, 558.75 ns at every corner. Since ready follows two cycles after
 sample_en, ready never rises before the held output is valid.
+
+That figure is set by the minimum wait, so the wakeup testbench also gives
+the time from enable at which the output settles within 1 % of full scale of
+its final value, and its margin to the rise of sample_en. The table below
+gives both at each corner, from the same run as section 4, with the
+reference on and with it off until enable (iref late).
+
+===================  ==============  ============  ==============  ============
+Corner               Settled (ns)    Margin (ns)   Settled, iref   Margin, iref
+                                                   late (ns)       late (ns)
+===================  ==============  ============  ==============  ============
+tt                   437.5           72.8          455.9           54.4
+ss_cold              450.1           60.2          449.8           60.5
+ss_hot               537.3           -27.0         542.0           -31.7
+ff_hot               433.9           76.4          432.8           77.5
+ff_hot_low_logic     434.0           76.3          432.9           77.4
+===================  ==============  ============  ==============  ============
+
+At ss_hot the output settles after sample_en, because both TIA outputs sit
+near vdd until the trim line of the common-mode loop has slewed down. The
+first held sample is within 1 % all the same, but the design rows that ask
+for one clock cycle of margin miss there and are open.
 
 When enable falls, bias_en, sample_en and ready fall with it at once, with
 the clock running or stopped. The clock gate closes after the state has
@@ -243,9 +269,8 @@ dynamics            AC at -40, 0 and +40 uA, track and hold     gate capacitance
 pedestal            wake-up, then five held levels              pedestal, clock driver delay, bias start-up
 ==================  ==========================================  ===========================================
 
-At tt the model gives -60.24 dBc against -61.10 dBc from the transistors on
-the same 64-point record, an error of 0.86 dB. HD3 dominates both, at
--60.2 dBc in the model and -61.1 dBc on the transistors. The records
+At tt the model gives -60.24 dBc against -61.09 dBc from the transistors on
+the same 64-point record, an error of 0.84 dB (section 4). The records
 below were run on the model only, with the tt parameters, by
 ``make model-records`` (records/model_records.csv).
 

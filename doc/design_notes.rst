@@ -309,13 +309,14 @@ record, section 5).
 
 The wake-up figure reads 558.75 ns at every corner, because the first held
 sample after sample_en is already within 1 % of full scale. The settling
-margin of the wakeup testbench shows that at ss_hot the output itself
-settles 27 ns after sample_en rises (32 ns with the reference off until
-enable), while every other corner keeps 54 ns or more. A run of the wakeup
-testbench at ss_hot that also saved the bias lines showed the cause. Both
-TIA outputs sit near vdd until the trim line of the common-mode loop has
-slewed from 0.94 V at 550 ns to about 0.6 V at 650 ns (0.51 V final), and
-vbp and vb3 are still 15 mV and 91 mV from their final levels at 550 ns. The
-design row wakeup_margin asks for 50 ns, so the start-up at ss_hot must come
-about 80 ns earlier, or the minimum wait must grow by two cycles. Both rows
-stand in the pending list until the bias start-up is repaired.
+margin of the wakeup testbench (clean-clone CI run of commit 5f6bcb8, core
+extracted) shows that at ss_hot the output itself settles 27 ns after
+sample_en rises (32 ns with the reference off until enable), while every
+other corner keeps 54 ns or more. A run of the wakeup testbench at ss_hot
+that also saved the bias lines showed the cause. Both TIA outputs sit near
+vdd until the trim line of the common-mode loop has slewed from 0.94 V at
+550 ns to about 0.6 V at 650 ns (0.51 V final), and vbp and vb3 are still 15
+mV and 91 mV from their final levels at 550 ns. The design row wakeup_margin
+asks for 50 ns, so the start-up at ss_hot must come about 80 ns earlier, or
+the minimum wait must grow by two cycles. Both rows stand in the pending
+list until the bias start-up is repaired.

@@ -115,7 +115,7 @@ The datasheet (doc/datasheet.rst) gives every row at every corner, the
 wake-up timing, the area and the main curves. The short table below gives
 the specification's rows and the model and sequencer rows, from
 `signoff run` on both configurations within `.ci/run` on a clean clone of
-commit e7ed004 (signoff 1.6c, 2026-12-25). Transistor figures come from
+commit 5f6bcb8 (signoff 1.6c, 2026-12-25). Transistor figures come from
 ngspice with the sampled mirror from its extracted layout (capacitance
 only) and every other block as a schematic. Rows with mismatch run 5
 fixed-seed samples a corner (offset: 30 at tt), and the worst sample is
@@ -129,20 +129,31 @@ given. Noise is an ngspice estimate.
 | Noise, 0.1 to 10 MHz | ≤ 0.15 µA | 0.056 µA | ss_hot | extracted core |
 | Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.051 µA | ss_cold | extracted core |
 | Wake-up | ≤ 1000 ns | 559 ns | every corner | extracted core |
+| Wake-up settling margin, design row | ≥ 50 ns | -27.0 ns | ss_hot | extracted core |
 | Power-down current of vdd | ≤ 0.5 µA | 0.048 µA | ff_hot | extracted core |
 | Active power | ≤ 5 mW | 3.48 mW | tt | extracted core |
 | Model THD | ≤ -46 dBc | -60.2 dBc | tt | model |
-| Model against transistors | ≤ 3 dB | 0.86 dB | tt | model |
+| Model against transistors | ≤ 3 dB | 0.84 dB | tt | model |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
 | Route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 23.27 ns, 0.118 ns | slow and fast | routed block |
 
 Both configurations end as follows. sampled_mirror ends SIGNOFF PASS, with
 zero DRC errors, an LVS match, its THD row at every corner on the extracted
 core, and the planted layout fault (one M2 unit on the memory gate) caught
-by LVS. nitcurrentsampler ends SIGNOFF PASS as well, with the three planted
-faults caught: C1 drawn with a decimal slip fails the input loop margin,
-M3r on the wrong bias fails the model's THD row, and a minimum wait one
-short fails the sequencer testbench.
+by LVS. nitcurrentsampler ends SIGNOFF OPEN, which is not a sign-off. Every
+row of the specification is met there, and the three planted faults are
+caught: C1 drawn with a decimal slip fails the input loop margin, M3r on
+the wrong bias fails the model's THD row, and a minimum wait one short fails
+the sequencer testbench. The two design rows that hold the wake-up's
+settling margin at 50 ns miss at ss_hot, and stand in signoff/pending.
+
+The wakeup testbench prints, beside the wake-up figure, the time at which
+the output settles within 1 % of full scale of its final value and its
+margin to the rise of sample_en. The margin is 54 ns or more at every corner
+but ss_hot, where the output settles 27 ns after sample_en (32 ns with the
+reference off until enable), because the common-mode loop's trim line is
+still slewing (doc/design_notes.rst, section 25). The held output is within
+1 % by the first held sample even there, so the wake-up row holds.
 
 The initial operating point of the transient testbenches converges at some
 corners only through ngspice's transient fallback, which signoff notes. The
@@ -151,9 +162,9 @@ the fallback.
 
 The saturation margin misses at the two crossings that set the resistor
 corner against the transistor corner (-32.9 mV and -20.7 mV), outside the
-sign-off corners (doc/corners.rst). That case and the specification's own
-measurement of LU.b and the wide-metal spacing rules stand in
-signoff/pending, and CI prints that list.
+sign-off corners (doc/corners.rst). That case, the settling margin and the
+specification's own measurement of LU.b and the wide-metal spacing rules
+stand in signoff/pending, and CI prints that list.
 
 ## 3. Tools
 
@@ -191,9 +202,12 @@ make test
 ```
 
 `.ci/run` installs the packages, builds the sequencer and the layout, and
-runs `make test`. The whole CI run on a clean clone of e7ed004 took
-31 minutes (1878 s) on 8 cores, of which the models configuration took
-27 minutes, 5 of them for its three planted faults.
+runs `make test`. The whole run must stay at or under 100 CPU-minutes (user
+and system), because a project machine may have only 2 cores and a CI run
+over 120 minutes does not land. On a clean clone of 5f6bcb8 with an empty
+HOME it took 61.4 CPU-minutes and 9.6 minutes wall (575 s) on 8 cores, as
+measured by `time`. The per-testbench share is in doc/corners.rst,
+section 5.
 
 The targets below write records outside CI.
 
