@@ -32,9 +32,8 @@ vsum_n mirror_sum_n sum_n dc 0
 * in a sampled run they give the margin of a nominal device at the sampled
 * terminal voltages, and the margin row is judged without mismatch. Ib1r
 * takes the source voltage of the Ib1 sink, whose footer has the same
-* density. For M2 the drain-to-gate voltage is printed,
-* a lower bound of its margin by one threshold. M1 is a diode and always
-* saturated.
+* density. For M2 the drain-to-gate voltage is printed, a lower bound of its
+* margin by one threshold. M1 is a diode and always saturated.
 .subckt shadow_nmos d g s b w=1u l=1u ng=1 as=0 ad=0 ps=0 pd=0
 ecopy_d copy_d 0 d 0 1
 ecopy_g copy_g 0 g 0 1
