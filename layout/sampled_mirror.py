@@ -81,7 +81,12 @@ EDGE_BAR       = 1.00
 # Array plan
 # ----------------------------------------------------------------------------
 # Units are two fingers. Row 0 reads ABCD ABCD and row 1 the reverse, so all
-# four devices share the array centre and side n mirrors side p.
+# four devices share the array centre and side n mirrors side p. Row 1 is then
+# row 0 with the sides exchanged, and so are its tracks. A track order that
+# reads the same with the sides exchanged and reversed gives each net the
+# neighbours of its partner, and each net one run near the tie and one near
+# the channel. Sources take the edge tracks, which keeps the drains off the
+# gate bars along the channel.
 #  letter  memory (drain, gate, source)            footer drain
 ARRAY = {
     "A": (("drain_p", "gate_p", "src1p"), "src1p"),
@@ -90,8 +95,8 @@ ARRAY = {
     "D": (("drain_n", "gate_n", "src1n"), "src1n"),
 }
 ROW_ORDER     = "ABCD"
-MEMORY_TRACKS = ("src1p", "src2p", "src2n", "src1n",
-                 "drain_p", "c_p", "c_n", "drain_n")
+MEMORY_TRACKS = ("src2p", "src1p", "drain_p", "c_p",
+                 "c_n", "drain_n", "src1n", "src2n")
 FOOTER_TRACKS = ("src1p", "src2p", "src2n", "src1n")
 GATE_TRACKS   = ("gate_p", "shield", "hold_p", "hold_n", "shield", "gate_n")
 MEMORY_CHANNEL = 2 * GATE_OFFSET + (len(GATE_TRACKS) - 1) * GATE_PITCH
@@ -133,6 +138,13 @@ def side_of(net):
         return net[:-1], -1 if net.endswith("p") else 1
     name, side = net.split("_")
     return name, -1 if side == "p" else 1
+
+
+def other_side(net):
+    """The same net of the other side."""
+    name, sign = side_of(net)
+    joint = "" if net.startswith("src") else "_"
+    return name + joint + ("n" if sign < 0 else "p")
 
 
 # ----------------------------------------------------------------------------
@@ -273,7 +285,9 @@ class Spines:
         self.tap(name, sign, y)
 
     def draw(self):
-        for (name, sign), ys in self.taps.items():
+        """Both spines of a pair span the taps of both sides, so they match."""
+        for (name, sign) in self.taps:
+            ys = self.taps.get((name, -1), []) + self.taps.get((name, 1), [])
             self.drawing.vline("Metal3", self.x(name, sign), min(ys) - VIA_PAD / 2,
                                max(ys) + VIA_PAD / 2)
 
@@ -291,6 +305,11 @@ def row_pattern(role, row):
         raise ValueError(f"{role} needs a multiple of 4 fingers for the array")
     pattern = ROW_ORDER * units
     return pattern if row == 0 else pattern[::-1]
+
+
+def row_tracks(tracks, row):
+    """Row 1 holds the units of row 0 with the sides exchanged, so its tracks too."""
+    return tracks if row == 0 else tuple(other_side(net) for net in tracks)
 
 
 def memory_width(drawing):
@@ -321,7 +340,7 @@ def memory_array(drawing, spines, bottom):
         toward = -1 if row == 0 else 1
         edge = y if row == 0 else y + finger
         track_y = {net: edge - toward * (TRACK_MARGIN + i * TRACK_PITCH)
-                   for i, net in enumerate(MEMORY_TRACKS)}
+                   for i, net in enumerate(row_tracks(MEMORY_TRACKS, row))}
         runs = {net: [] for net in MEMORY_TRACKS}
 
         # dummies, every terminal to the tie
@@ -344,10 +363,12 @@ def memory_array(drawing, spines, bottom):
                 drawing.strip_via(strip, track_y[net])
                 runs[net].append(strip)
 
-            # gate stub on the first finger in row 0 and the last in row 1,
-            # so the stubs of the two rows never meet in the channel
+            # gate stub on the finger toward the side's own spines, so side n
+            # mirrors side p. Each column holds one unit of each side, so the
+            # stubs of the two rows never meet in the channel.
             bar_y = drawing.gate_bar(part, part.gates, above=(row == 0))
-            stub_x = centre_of(part.gates[0] if row == 0 else part.gates[-1])
+            _, sign = side_of(gate)
+            stub_x = centre_of(part.gates[0] if sign < 0 else part.gates[-1])
             drawing.via("GatPoly", "Metal1", stub_x, bar_y)
             drawing.vline("Metal1", stub_x, bar_y, gate_y[gate], width=GATE_WIDTH)
             drawing.via("Metal1", "Metal2", stub_x, gate_y[gate])
@@ -379,7 +400,7 @@ def footer_array(drawing, spines, bottom):
         toward = -1 if row == 0 else 1
         edge = y if row == 0 else y + finger
         track_y = {net: edge - toward * (FOOTER_PITCH / 2 + i * FOOTER_PITCH)
-                   for i, net in enumerate(FOOTER_TRACKS)}
+                   for i, net in enumerate(row_tracks(FOOTER_TRACKS, row))}
         runs = {net: [] for net in FOOTER_TRACKS}
         drawing.place(row_cell, left, y)
         part = Device(row_cell, left, y)
