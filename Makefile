@@ -83,8 +83,14 @@ model-typical: cosim layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_typical
 	cp build/model_typical/spec/model/tt/model/nitcurrentsampler_model_tt.svh rtl/
 
-model-records:
-	$(PYTHON) -m measurement.model_records build/model_records records/model_records.csv
+# model-records runs the model's records, and the transistor THD testbench at
+# bin 31 of 64 (9.6875 MHz) at tt without mismatch, whose row stands beside
+# the model's row at that frequency. The transistor run takes about 75 s of
+# CPU, the model's records about 100 s.
+model-records: cosim layout
+	rm -rf build/model_nyquist
+	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0 --at tone_bin=31 --out build/model_nyquist
+	$(PYTHON) -m measurement.model_records build/model_records records/model_records.csv build/model_nyquist
 
 # Datasheet curves from a thd and a wakeup run at tt and the model records.
 plots: cosim layout

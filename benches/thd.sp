@@ -14,10 +14,16 @@ xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
-* 2.1875 MHz is bin 7 of 64 samples at 20 MS/s. The tone starts at 1 us, and
-* the record starts 8 samples later at the falling edge of 1435.1 ns.
-.param tone_start=1u
-itransducer inn inp sin(0 40u 2.1875meg {tone_start})
+* 2.1875 MHz is bin 7 of 64 samples at 20 MS/s. A run may set another odd
+* bin with --at tone_bin=N, as the model's record near Nyquist does. The tone
+* starts at 1 us, and the record starts 8 samples later at the falling edge
+* of 1435.1 ns.
+.param tone_bin=7 tone_start=1u
+.param tone_hz={tone_bin*312.5k}
+.csparam tone_bin={tone_bin}
+.csparam tone_hz={tone_hz}
+.csparam tone_start={tone_start}
+itransducer inn inp sin(0 40u {tone_hz} {tone_start})
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
 
 * The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
@@ -54,14 +60,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata thd.txt vclk vdiff
 
+let tone_phase = -2 * pi * tone_hz * tone_start
 echo "amplitude_a 40e-6" > thd_params.txt
-echo "frequency_hz 2.1875e6" >> thd_params.txt
-echo "phase_rad -13.744467859455344" >> thd_params.txt
+echo "frequency_hz $&tone_hz" >> thd_params.txt
+echo "phase_rad $&tone_phase" >> thd_params.txt
 echo "skip 28" >> thd_params.txt
 echo "count 64" >> thd_params.txt
 echo "early_s 15e-9" >> thd_params.txt
 echo "late_s 23.75e-9" >> thd_params.txt
 echo "clock_threshold_v $clock_threshold" >> thd_params.txt
-echo "tone_bin 7" >> thd_params.txt
+echo "tone_bin $&tone_bin" >> thd_params.txt
 .endc
 .end

@@ -218,6 +218,11 @@ def from_dynamics(table, laws, admittance_frequency=10e6, capacitance_frequency=
             # the side current is +-i, so its admittance takes the side's sign
             low = SIGN[side] / gate[at_low]
             high = SIGN[side] / gate[at_admittance]
+
+            # The input pole holds this side's share of the transducer shunt
+            # between the inputs, which follows the ratio of the two memory gm
+            # under the differential drive, so tau moves with the level while
+            # C_A/gm3 stays flat. The 10 MHz point fits it for the upper band.
             capacitance, tau = gate_capacitance(admittance_frequency, high, low.real)
 
             track_gate = _phasor(table, f"track_{level}_gate_{side}", at_admittance)

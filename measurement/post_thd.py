@@ -14,7 +14,8 @@ PARAMETERS = ("amplitude_a", "frequency_hz", "phase_rad", "skip", "count",
 INTEGERS   = ("skip", "count", "tone_bin")
 
 
-def measure(folder):
+def held_record(folder):
+    """Settings, instants and early and late reads of a coherent record."""
     params = read_params(folder / "thd_params.txt", PARAMETERS, INTEGERS)
     data = read_table(folder / "thd.txt", ("time", "vclk", "vdiff"))
 
@@ -23,7 +24,11 @@ def measure(folder):
         params["clock_threshold_v"], params["early_s"], params["late_s"],
         params["count"], params["skip"])
     check_coherent(instants, params["frequency_hz"], params["tone_bin"])
+    return params, instants, early, late
 
+
+def measure(folder):
+    params, instants, early, late = held_record(folder)
     fit = fit_samples(instants, early, late, params["amplitude_a"],
                       params["frequency_hz"], params["phase_rad"])
     return [("thd_dbc", thd_dbc(late, params["tone_bin"])),

@@ -108,7 +108,9 @@ module nitcurrentsampler_model #(
         else
             bias_level = 0.0;
 
-        // input node, the transducer shunt and M3 as one pole
+        // input node, the transducer shunt and M3 as one pole. The shunt joins
+        // both input nodes, so each side takes a share of it set by the two
+        // memory gm, and the pole moves with the level though gm3 does not.
         input_p = i_in + OFFSET;
         input_n = -i_in;
         d_p = gate_p - GATE_CENTER_P;
