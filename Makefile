@@ -86,7 +86,7 @@ model-typical: cosim layout
 # model-records runs the model's records, and the transistor THD testbench at
 # bin 31 of 64 (9.6875 MHz) at tt without mismatch, whose row stands beside
 # the model's row at that frequency. The transistor run takes about 75 s of
-# CPU, the model's records about 100 s.
+# CPU, the model's records about 12 CPU-minutes on two workers.
 model-records: cosim layout
 	rm -rf build/model_nyquist
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0 --at tone_bin=31 --out build/model_nyquist
