@@ -17,9 +17,13 @@ itransducer inn inp dc 0
 xdut inp inn outp outn vref iref clk bias_en sample_en 0
 +    gate_p gate_p gate_n gate_n x_p x_p x_n x_n outn outp trim trim
 +    mirror_sum_p sum_p mirror_sum_n sum_n
-+    vdd vdd vdd vdd vdd open_top
++    vdd vdd vdd_input vdd vdd open_top
 vsum_p mirror_sum_p sum_p dc 0
 vsum_n mirror_sum_n sum_n dc 0
+
+* The input stages draw only their top sources from vdd once the clamps have
+* let go, so their supply current gives the top-source current.
+vinput_meter vdd vdd_input dc 0
 
 * ----------------------------------------------------------------------------
 * Shadow devices
@@ -92,8 +96,8 @@ xshadow_tia_m7_n outp xdut.vout xdut.xtia.f2_n 0 shadow_nmos w=80u l=1u ng=20 as
 
 .control
 set num_threads=1
-set nmos_devices = ( xshadow_ibr_p.xm xshadow_ibr_n.xm xshadow_ib1_p.xm xshadow_ib1_n.xm xshadow_jsub_p.xm xshadow_jsub_n.xm xshadow_tia_m1_p.xm xshadow_tia_m2_p.xm xshadow_tia_m5_p.xm xshadow_tia_m7_p.xm xshadow_tia_m1_n.xm xshadow_tia_m2_n.xm xshadow_tia_m5_n.xm xshadow_tia_m7_n.xm xdut.xbias.xnbp xdut.xbias.xnb3 xdut.xbias.xnlo xdut.xbias.xcms xdut.xbias.xcmr xdut.xbias.xcmt )
-set pmos_devices = ( xshadow_m3r_p.xm xshadow_m3r_n.xm xshadow_top_p.xm xshadow_top_n.xm xshadow_m3_p.xm xshadow_m3_n.xm xshadow_m4_p.xm xshadow_m4_n.xm xshadow_m5_p.xm xshadow_m5_n.xm xshadow_tia_m3_p.xm xshadow_tia_m4_p.xm xshadow_tia_m6_p.xm xshadow_tia_m3_n.xm xshadow_tia_m4_n.xm xshadow_tia_m6_n.xm xdut.xbias.xpbp xdut.xbias.xpbpc xdut.xbias.xptl xdut.xbias.xpot xdut.xbias.xplo xshadow_trim_p.xm xshadow_trim_n.xm xdut.xbias.xcml xdut.xbias.xcmo )
+set nmos_devices = ( xshadow_ibr_p.xm xshadow_ibr_n.xm xshadow_ib1_p.xm xshadow_ib1_n.xm xshadow_jsub_p.xm xshadow_jsub_n.xm xshadow_tia_m1_p.xm xshadow_tia_m2_p.xm xshadow_tia_m5_p.xm xshadow_tia_m7_p.xm xshadow_tia_m1_n.xm xshadow_tia_m2_n.xm xshadow_tia_m5_n.xm xshadow_tia_m7_n.xm xdut.xbias.xnbp xdut.xbias.xn4r xdut.xbias.xnfo xdut.xbias.xnfs xdut.xbias.xnlo xdut.xbias.xcms xdut.xbias.xcmr xdut.xbias.xcmt )
+set pmos_devices = ( xshadow_m3r_p.xm xshadow_m3r_n.xm xshadow_top_p.xm xshadow_top_n.xm xshadow_m3_p.xm xshadow_m3_n.xm xshadow_m4_p.xm xshadow_m4_n.xm xshadow_m5_p.xm xshadow_m5_n.xm xshadow_tia_m3_p.xm xshadow_tia_m4_p.xm xshadow_tia_m6_p.xm xshadow_tia_m3_n.xm xshadow_tia_m4_n.xm xshadow_tia_m6_n.xm xdut.xbias.xpbp xdut.xbias.xpbpc xdut.xbias.xptl xdut.xbias.xpot xdut.xbias.xp4r xdut.xbias.xp3r xdut.xbias.xpc3 xshadow_trim_p.xm xshadow_trim_n.xm xdut.xbias.xcml xdut.xbias.xcmo )
 let worst = 1e3
 set worst_case = none
 let common_worst = 0
@@ -120,6 +124,8 @@ foreach level -40 0 40
   let common = (into_p + into_n) / 2
   echo "at $level uA: into sum_p $&into_p uA, into sum_n $&into_n uA, common mode $&common uA"
   echo "at $level uA: outp $&v(outp) V, outn $&v(outn) V, vref $&v(vref) V"
+  let top_source = 1e6 * i(vinput_meter) / 2
+  echo "at $level uA: top source $&top_source uA a side, from the input-stage supply"
   if abs(common) > common_worst
     let common_worst = abs(common)
   end

@@ -14,10 +14,12 @@
 + mirror_sum_p tia_sum_p mirror_sum_n tia_sum_n
 + vdd_bias vdd_clock vdd_input vdd_mirror vdd_tia
 
-xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim_out vdd_bias vss bias_distribution
+xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim_out release vdd_bias vss
++      bias_distribution
 xclock clk sample_en bias_en track vdd_clock vss clock_driver
 
-xin    inp stage_gate_p inn stage_gate_n vbp vbn vb3 bias_en vdd_input vss input_stage
+xin    inp stage_gate_p inn stage_gate_n vbp vbn vb3 release bias_en vdd_input vss
++      input_stage
 
 xcore  inp inn mirror_gate_p mirror_gate_n c_p c_n x_out_p x_out_n track vb3 vbn
 +      enable vdd_mirror vss sampled_mirror

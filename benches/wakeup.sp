@@ -24,7 +24,7 @@ venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
 * The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
 * from the 0.1 ns print step to 1 ns, so the step grows between clock edges.
 .option method=gear reltol=1e-4 chgtol=1e-13
-.save v(outp) v(outn) v(clk) v(sample_en) v(ready) v(iref)
+.save v(outp) v(outn) v(clk) v(sample_en) v(ready) v(iref) v(inp) v(inn) v(vdd)
 
 .control
 set num_threads=1
@@ -39,6 +39,27 @@ meas tran iref_before_enable_v find v(iref) at=99n
 meas tran clock_high max v(clk)
 let threshold = clock_high / 2
 set clock_threshold = "$&threshold"
+
+* input nodes beyond the rails from the enable edge to sample_en
+meas tran sample_on when v(sample_en)=threshold rise=1
+let above_p = v(inp) - v(vdd)
+let above_n = v(inn) - v(vdd)
+meas tran above_p_v max above_p from=100n to=$&sample_on
+meas tran above_n_v max above_n from=100n to=$&sample_on
+meas tran below_p_v min v(inp) from=100n to=$&sample_on
+meas tran below_n_v min v(inn) from=100n to=$&sample_on
+let excursion = 0
+foreach value $&above_p_v $&above_n_v
+  if $value > excursion
+    let excursion = $value
+  end
+end
+foreach value $&below_p_v $&below_n_v
+  if -$value > excursion
+    let excursion = -$value
+  end
+end
+echo "excursion_v = $&excursion"
 
 linearize
 let vclk = v(clk)

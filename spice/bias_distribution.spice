@@ -2,7 +2,8 @@
 * bias_distribution.spice  bias lines from the bench reference current
 * ============================================================================
 
-.subckt bias_distribution iref bias_en vbp vbn vb3 vtail vout outp outn vref trim vdd vss
+.subckt bias_distribution iref bias_en vbp vbn vb3 vtail vout outp outn vref trim release
++ vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable buffer
@@ -37,22 +38,82 @@ xpubp  vbp enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xcbp   vdd vbp cap_cmim w=20u l=20u
 
 * ----------------------------------------------------------------------------
+* vbp start-up boost
+* ----------------------------------------------------------------------------
+* The top-source gates hold about 10 pF on vbp. Four more copies of the leg
+* (sink, diode, cascode) join it at wake-up, so the line slews at 100 uA and
+* settles on five times the diode's gm. They run at the leg's own density,
+* so vbp does not move when they drop out.
+xnbpb  vbp   vbn     bpbs  vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xnbpbf bpbs  boost   vss   vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xpbpb  bpdb  vbp     vdd   vdd sg13_lv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xpbpcb bpcb  vb3     bpdb  vdd sg13_lv_pmos w=48u l=0.3u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u
+* below the cascode, so its drop leaves the diode's Vsd alone
+xpbps  vbp   boost_b bpcb  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* The boost runs for a fixed time from the enable edge: a 10 uA sink
+* discharges 2 pF past the gate threshold in about 120 ns. A boost ended by
+* the ready detector instead would leave a second, half-boosted operating
+* point at DC.
+xdlp   dly   enable  vdd   vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdln   dly   enable  dlys  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdls   dlys  vbn     vss   vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcdl   dly   vss     cap_cmim w=36.5u l=36.5u
+
+* boost_b = nand(dly, enable)
+xbsp1  boost_b dly    vdd  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbsp2  boost_b enable vdd  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbsn1  boost_b dly    bsm  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbsn2  bsm     enable vss  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbip   boost   boost_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbin   boost   boost_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
+* Input clamp release
+* ----------------------------------------------------------------------------
+* The input stages hold their input nodes at vdd until the top sources carry
+* most of their current. A second timer of half the boost's capacitance lets
+* the clamps go about 65 ns after the enable edge at ss_cold. One inverter
+* follows it, because a longer chain of gain into the clamps leaves Newton's
+* iterations passing through half-released clamps, and the operating point
+* fails at ss_cold.
+xrtp   rdly  enable  vdd   vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrtn   rdly  enable  rdlys vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xrts   rdlys vbn     vss   vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcrt   rdly  vss     cap_cmim w=28u l=28u
+xrlp   release rdly  vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrln   release rdly  vss   vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ----------------------------------------------------------------------------
 * vb3 leg
 * ----------------------------------------------------------------------------
-* vb3 sits near 0.25 V at 1.08 V, too close to the Vdsat of a sink at the vbn
-* density. Its sink copies a diode of eight 4u/2u fingers at 20 uA instead.
-xplo   vblo vbp vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-xnlo   vblo vblo los vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xnlof  los enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-xnb3   vb3 vblo b3s vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xnb3f  b3s enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
-* 13 kOhm places the input node 0.30 V below vdd at tt. DIBL at the high
-* drain of the vb3 sink raises its current to 26 uA at ff_hot, and the length
-* centres the drop between the Vdsat of M4 at ss_hot and of M3r at ff_hot.
-xr3    vdd b3r vss rppd w=1u l=50.3u
-* M3 replica at the same current density, two 6u/0.3u fingers at 20 uA
-xpb3   vb3 vb3 b3r vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
-xpub3  vb3 enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* A replica of M4 under its cascode M3r sets vb3 through a source follower,
+* so the drop vdd - V_A is Vsg4 + Vgs(follower) - Vsg3r and moves with the
+* transistor corner, as the window between the Vdsat of M4 and Vsg4 less the
+* Vdsat of M3r does. The replica is separate from the live x_in node, so no
+* loop closes through the input stage.
+* M4 replica, 9u/1u at 20 uA, the density of M4 at zero signal
+xp4r   b3r  x3r vdd vdd sg13_lv_pmos w=9u l=1u as=3.06p ad=3.06p ps=18.68u pd=18.68u
+* M3r replica, two 6u/0.3u fingers at 20 uA
+xp3r   x3r  vb3 b3r vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u
+xn4r   x3r  vbn n4rs vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xn4rf  n4rs enable vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpu4r  x3r  enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* follower, wide so that its Vgs sits near threshold, 10 uA
+xnfo   fod  x3r  vb3  vss sg13_lv_nmos w=25u l=1u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+xpfo   fod  enable_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* vb3 falls to 0.14 V at ss_cold, so the follower's sink runs at a quarter
+* of the vbn density and has no footer. It copies a diode of the same size
+* fed by half the M4 replica, and the follower's drain switch cuts the leg
+* in power-down.
+xpc3   vblo x3r  vdd  vdd sg13_lv_pmos w=4.5u l=1u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+xnlo   vblo vblo los  vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+xnlof  los  enable vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u
+xnfs   vb3  vblo vss  vss sg13_lv_nmos w=32u l=2u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* vb3 low in power-down, so the follower pulls it up at wake-up
+xpd3   vb3  enable_b vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcb3   vdd vb3 cap_cmim w=20u l=20u
 
 * ----------------------------------------------------------------------------
@@ -92,6 +153,14 @@ xpucm  cmm enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u p
 xputr  trim enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * dominant pole, to vdd so the trim sources see no supply ripple
 xctr   vdd trim cap_cmim w=52u l=52u
+
+* Trim preset while the boost runs. A full copy of one trim source closes
+* into a diode at 40 uA, the middle of the trim range, and its sink slews the
+* dominant-pole capacitor in about 60 ns.
+xtpd   tpd  trim    vdd  vdd sg13_lv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
+xtpw   trim boost   tpd  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xtps   tpd  vbn     tpss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.64p ad=3.04p ps=21.82u pd=17.52u
+xtpsf  tpss boost   vss  vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=34.72u pd=16.76u
 
 * wire load estimate
 cwbn   vbn vss 50f

@@ -7,13 +7,14 @@
 * ----------------------------------------------------------------------------
 * Bias and clock
 * ----------------------------------------------------------------------------
-xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim vdd vss bias_distribution
+xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim release vdd vss
++      bias_distribution
 xclock clk sample_en bias_en track vdd vss clock_driver
 
 * ----------------------------------------------------------------------------
 * Input stages
 * ----------------------------------------------------------------------------
-xin    inp gate_p inn gate_n vbp vbn vb3 bias_en vdd vss input_stage
+xin    inp gate_p inn gate_n vbp vbn vb3 release bias_en vdd vss input_stage
 
 * ----------------------------------------------------------------------------
 * Sampled mirror
