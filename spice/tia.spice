@@ -55,11 +55,11 @@ xrf_p  fb_p   in_p    vss    rppd     w=2u    l=38.4u   ; 5.0 kOhm, 2u wide for 
 xcf_p  in_p   fb_p           cap_cmim w=16.3u l=16.3u   ; 0.40 pF, R_F C_F 2 ns; smaller rings with 0.6 pF at in
 
 * ----------------------------------------------------------------------------
-* Side p power-down pulls
+* Side p power-down pull-ups
 * ----------------------------------------------------------------------------
 xu1_p  d1_p   en_p    vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u   ; mirror gates to vdd
 xu2_p  x_p    en_p    vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u   ; xm6_p gate to vdd
-xd1_p  out_p  en_b_p  vss    vss sg13_hv_nmos w=1u   l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   ; output to vss, thick oxide for low leakage when awake
+xd1_p  out_p  en_p    vdd    vdd sg13_hv_pmos w=1u   l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u   ; output to vdd, where xm6_p and the trim sources stand off nothing
 
 * ----------------------------------------------------------------------------
 * Side n, the same devices
@@ -89,6 +89,6 @@ xcf_n  in_n   fb_n           cap_cmim w=16.3u l=16.3u
 
 xu1_n  d1_n   en_n    vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
 xu2_n  x_n    en_n    vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
-xd1_n  out_n  en_b_n  vss    vss sg13_hv_nmos w=1u   l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+xd1_n  out_n  en_n    vdd    vdd sg13_hv_pmos w=1u   l=0.45u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 .ends tia
