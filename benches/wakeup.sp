@@ -18,13 +18,15 @@ xdut inp inn outp outn vref iref clk bias_en sample_en vdd 0 nitcurrentsampler
 
 * Half-scale DC input from the enable edge. wait_cycles is 0, the datasheet
 * setting, so the sequencer's own minimum wait alone sets the timing.
-itransducer inn inp pwl(0 0 100n 0 100.2n 20u)
+.param input_level=20u
+itransducer inn inp pwl(0 0 100n 0 100.2n {input_level})
+vlevel level_ua 0 dc {input_level*1e6}
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd})
 
 * The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
 * from the 0.1 ns print step to 1 ns, so the step grows between clock edges.
 .option method=gear reltol=1e-4 chgtol=1e-13
-.save v(outp) v(outn) v(clk) v(sample_en) v(ready) v(iref) v(inp) v(inn) v(vdd)
+.save v(outp) v(outn) v(clk) v(sample_en) v(ready) v(iref) v(inp) v(inn) v(vdd) v(level_ua)
 
 .control
 set num_threads=1
@@ -73,6 +75,8 @@ wrdata wakeup.txt vclk vdiff vsample vready
 echo "enable_time_s 100.1e-9" > wakeup_params.txt
 echo "late_s 23.75e-9" >> wakeup_params.txt
 echo "clock_threshold_v $clock_threshold" >> wakeup_params.txt
-echo "full_scale_ratio 2" >> wakeup_params.txt
+meas tran input_ua find v(level_ua) at=0
+let full_scale_ratio = 40 / input_ua
+echo "full_scale_ratio $&full_scale_ratio" >> wakeup_params.txt
 .endc
 .end

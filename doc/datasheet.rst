@@ -207,23 +207,27 @@ first, with no runt, and gives the full wait before sample_en.
 =============
 
 In power-down every ground leg of the analog blocks is cut by an sg13_hv
-footer and the switches are open. The table below gives the supply currents
-with the clock running.
+footer, the switches are open, the input nodes are clamped to vdd and the
+outputs are pulled to vdd. The table below gives the supply currents with the
+clock running. The dvdd parts sum to their total, and the clk net's charge is
+drawn by the driver of clk outside the block, so it is listed apart.
 
 ======================================  ===========  ==========================================
 Current                                 Value        Run
 ======================================  ===========  ==========================================
-vdd, ff_hot                             0.048 uA     powerdown testbench, extracted core
-dvdd of the routed sequencer            0.30 uA      flow power report, fast library corner
+vdd, ff_hot                             VDDPD        powerdown testbench, CI run, extracted core
+dvdd of the routed sequencer            0.303 uA     flow power report, fast library corner
+of which the clock gate's CLK pin       0.278 uA     flow power report
 of which leakage                        0.025 uA     flow power report
-clk net charge, drawn by the driver     0.22 uA      flow power report
+clk net charge, outside the block       0.224 uA     flow power report
 ======================================  ===========  ==========================================
 
 The dvdd current is the routed sequencer's total power at 1.32 V and -40 C
 divided by 1.32 V, with the activity of a 10 us gate-level run in Icarus
 with enable low and clk at 20 MHz. Almost all of it is the internal power
 of the clock gate as its clock pin toggles, so the gate holds the sequencer
-under 1 uA.
+under 1 uA. Most of the vdd current at ff_hot is gate tunnelling of the thin
+oxide on vb3, which is held at vss in power-down (design note 28).
 
 7. Area
 =======

@@ -320,3 +320,150 @@ mV and 91 mV from their final levels at 550 ns. The design row wakeup_margin
 asks for 50 ns, so the start-up at ss_hot must come about 80 ns earlier, or
 the minimum wait must grow by two cycles. Both rows stand in the pending
 list until the bias start-up is repaired.
+
+26. Bias start-up set by the sink current on vbp
+================================================
+
+Before the repair (clean-clone CI run of 01b5547, schematic with the core
+extracted) the wake-up settling margin read -27.0 ns at ss_hot. vbp fell as
+a ramp of 2.0 to 2.4 mV/ns, because the 20 uA of its sink discharged the
+gates of the two top sources and its diode could not conduct until vbp had
+reached its level. vb3 waited for vbp through its PMOS copy, and the trim
+line then slewed from vdd on its dominant-pole capacitor.
+
+During a fixed time after the enable edge, four more copies of the vbp leg
+(sink, diode, cascode and a switch below the cascode) now join it at the
+leg's own density, so vbp slews at 100 uA and settles on five times the
+diode's gm, and it does not move when they drop out. A copy of one trim
+source closes into a diode at 40 uA on the trim line for the same time.
+vb3 comes from its own leg fed by vbn (note 27). The timer is a 10 uA vbn
+sink discharging 2 pF. A first form ended the boost from a ready detector
+on vbp, which left a second, half-boosted operating point at DC, so the
+loop testbenches failed their operating point at ss_cold.
+
+The table below gives the time after bias_en at which each line stays
+within 2 mV (trim 5 mV) of its final level. The after columns come from the
+wakeup testbench of commit 467eea3 rerun with the bias lines saved
+(schematic, core extracted, reference on). The before columns are the
+review's reading of 01b5547 at 5 mV, where vb3 came down about 160 ns after
+vbp and the trim line was not timed.
+
+======================  ==========  ==========  ==========  ==========
+Line                    tt before   tt after    ss_hot      ss_hot
+                                                before      after
+======================  ==========  ==========  ==========  ==========
+vbp                     270 ns      161 ns      360 ns      226 ns
+vb3                     about 430   217 ns      about 520   180 ns
+vbn                     not read    203 ns      not read    165 ns
+trim (5 mV)             not read    333 ns      not read    321 ns
+======================  ==========  ==========  ==========  ==========
+
+sample_en rises 250 ns after bias_en, and the clock's sample edges kick
+every line by a few mV, so the figures beyond 250 ns overstate the settling
+of the lines themselves. The boost runs from 6 to 161 ns after bias_en at
+tt (10 to 164 ns at ss_hot), the clamps let go at 107 ns, and vbp
+undershoots its level by 1.2 mV at tt and not at all at ss_hot. The output settles 50.7 ns or more before sample_en at every corner
+with the reference on and late, and the minimum wait falls from eight to
+five cycles, so the wake-up reads 408.75 ns. Four cycles would give 358.75
+ns but only about 25 ns of margin at ss_cold, so the aim of 400 ns is missed
+by 8.75 ns.
+
+27. vb3 from a replica of M4 under M3r
+======================================
+
+The drop vdd - V_A was a 20 uA current through an rppd resistor, so it
+followed the resistor corner, while the window it must sit in (above the
+Vdsat of M4, below Vsg4 less the Vdsat of M3r, 61 mV wide at ff_hot) follows
+the transistors. The headroom testbench read -32.9 mV and -20.7 mV at the
+crossings with the passives against the transistors.
+
+vb3 now comes from a separate leg: an M4 replica under an M3r replica at
+the densities of the core, whose drain sets vb3 through a wide NMOS source
+follower. The drop becomes Vsg4 + Vgs(follower) - Vsg3r, so it moves with
+the transistor corner and not with the resistor. The follower's width
+centres the drop at ff_hot (M4 30.3 mV, M3r 30.9 mV). vb3 falls to 0.13 V
+at ss_cold, so the follower's sink runs at a quarter of the vbn density;
+it reads 22.1 mV there. The live x_in node is not used, so no loop closes
+through the input stage. A first attempt with a PMOS in triode under a
+diode reached the same tracking, but its drop moved 20 mV for 1 % of its
+current ratio, which mismatch would spread over most of the window.
+
+28. Input nodes and outputs in power-down
+=========================================
+
+In power-down every device on an input node was off, so the transducer
+current lifted the node to 1.277 V at ss_hot before the input loop turned
+on. A PMOS clamp of 8u/0.13u on each input node now holds it at vdd in
+power-down and until a second timer, about 65 ns after the enable edge at
+ss_cold, releases it. The power-down excursion testbench drives the
+full-scale 2.1875 MHz tone through power-down and reads 13 mV at most, and
+the wakeup testbench reads 29 mV from the enable edge to sample_en. One
+inverter drives the clamps: with three, Newton's iterations passed through
+half-released clamps and the operating point failed at ss_cold.
+
+The TIA outputs were first pulled to vss in power-down. The second-stage
+PMOS (128u/0.15u) and the mirror outputs then stood off all of vdd, and the
+power-down current rose to 0.72 uA at ff_hot. The outputs are now pulled to
+vdd, where those devices and the trim sources stand off nothing, and the
+power-down current reads 0.235 uA at ff_hot. vb3 is held at vss in
+power-down, so the follower pulls it up at wake-up. Its thin gate oxide
+then stands off vdd and tunnels about 0.15 uA at ff_hot, most of the
+power-down current. Holding vb3 at vdd instead, with a boosted pull-down at
+wake-up, brought the power-down current to 0.125 uA but broke the wake-up
+at the slow corners, and thick-oxide gates in the timers made them too slow
+at 1.08 V. Both forms were dropped.
+
+The operating points of thd, offset, ripple and wakeup still fall back on
+ngspice's transient: these testbenches start asleep, where the timers and
+the powered-down legs leave nodes held only by leakage.
+
+29. Offset set by the sinks, not by the M3 family
+=================================================
+
+offset_sigma read 1.00 uA before the M3 family moved to 6u/0.3u fingers and
+1.26 uA after. Runs of the offset testbench at tt over 30 samples with
+mismatch on one family at a time (mm_ok=0 on the rest, the drawn core
+reached through a scratch copy of its extracted netlist) gave J_sub 0.535
+uA, Ib1 0.521 uA, M4/M5 0.472 uA, the memory pair 0.420 uA, the TIA load
+pair 0.356 uA, the top sources 0.256 uA, M3r with Ibr 0.222 uA and the TIA
+input pair 0.174 uA, with input-stage M3 at 0.020 uA and the bias lines
+below 0.001 uA. Their root-sum-square is 1.11 uA. The earlier 1.00 uA came
+from the core as schematic and the 1.26 uA from its extracted netlist,
+whose per-finger devices take other draws; with another seed the two
+swap (0.98 and 1.26 uA). Both are draws of one spread.
+
+Three resizes were tried at the same inversion level. Stacked sinks for Ib1
+and J_sub with the TIA loads at four times their area reached 0.938 uA but
+quadrupled the gate area on vbn, so the wake-up failed at every corner and
+the Ib1 headroom fell to -15.0 mV at ff_hot. The TIA loads with M4/M5 at
+112u/1.4u reached 1.153 uA, and the TIA loads alone 1.214 uA. None reaches
+1.0 uA without missing another row, so the design row offset_margin stands
+in the pending list with its best figure.
+
+30. Input pole of the model against the transistors
+===================================================
+
+The model's input pole INPUT_TAU ran from 2.2 to 3.4 ns over +-40 uA, while
+C_A/gm3 from the operating point reads 2.66 to 2.69 ns at every level, since
+M3 carries the current of Ib1, not the signal. The transducer's 5 pF sits
+between the two inputs, and under a differential drive each side takes a
+share of it set by the two memory gm (1.20 and 1.68 mS at +-40 uA). That
+share predicts 3.23 and 2.38 ns for side p, against 3.38 and 2.19 ns
+fitted, and the spread falls to 0.24 ns when the shunt is split to ground.
+With the pole held flat the model missed the transistors by 1.5 to 3 dB
+from 5.94 to 9.69 MHz. As fitted, it reads -53.74 dBc against -53.85 dBc
+for the transistors at 9.6875 MHz (tt, core extracted), 0.11 dB apart, and
+the transistor run stands in the model records beside the model's row.
+
+31. Side n of the drawn core wired as the mirror of side p
+==========================================================
+
+The memory gate stubs sat on the first finger of each unit in row 0 and the
+last in row 1 on both sides, so gate_n ended one finger pitch short of the
+mirror of gate_p (40.6 against 39.8 fF of wiring). The source and drain
+lines also kept one net order over both rows. Each stub now sits on the
+finger toward its own side's spines, row 1 takes row 0's line order with the
+sides exchanged, and both spines of a pair span the taps of both sides. The
+extracted gate_p and gate_n wiring reads 40.24 and 40.43 fF (0.47 %), the
+hold nodes 49.14 and 49.17 fF with 0.114 fF of track coupling onto each, and
+THD on the extracted core moved by at most 0.04 dB.

@@ -440,3 +440,108 @@ over the whole record, when ss_hot turned out to settle after sample_en.
        margin of a nominal device at the sampled terminal voltages, and the
        headroom row is judged without mismatch, as before.
      - headroom testbench, row headroom at every corner.
+
+7. Wake-up, power-down state and the review of the drawn core
+=============================================================
+
+The wake-up and power-down state of 01b5547 were read from a rerun of the
+wakeup testbench that saved the bias lines (W1, W2), and one reader with no
+part in the repair plan read it against the netlists (S1 to S5). The drawn
+core, the model and the sequencer had been reviewed before (D1 to D5). The
+cases below carry the fix the design now has and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Bias start-up slew-limited: 20 uA discharged the top-source gates on
+       vbp, vb3 waited for vbp and vbn for a late reference. The settling
+       margin read -27.0 ns at ss_hot.
+     - serious
+     - A timed boost of four copies of the vbp leg at its own density, a
+       trim preset, vb3 from its own leg fed by vbn (design notes 26 and
+       27). The minimum wait fell from eight to five cycles.
+     - wakeup_margin and wakeup_margin_iref at five corners in CI.
+   * - W2
+     - Input nodes and outputs floated in power-down, and the input node
+       rose 0.2 V above vdd before the input loop turned on.
+     - serious
+     - PMOS clamps to vdd on both input nodes until a timer releases them,
+       outputs pulled to vdd (design note 28).
+     - pd_input_excursion, wakeup_input_excursion and their reference-off
+       rows, powerdown_current.
+   * - S1
+     - The first plan named the wrong mechanism: the vbp diode cannot
+       conduct before vbp reaches its level, so only more sink current
+       shortens the ramp, and a boost with the cascode off would drive vbp
+       low.
+     - serious
+     - The boost copies sink, diode and cascode together, and vb3 comes down
+       before vbp. vbp undershoots by 1.2 mV at tt.
+     - Design note 26, wakeup testbench with the bias lines saved (outside
+       CI).
+   * - S2
+     - A trim preset in power-down would feed current through the feedback
+       resistors into an output clamp.
+     - minor
+     - trim stays at vdd in power-down; the preset acts only during the
+       boost.
+     - powerdown_current at ff_hot.
+   * - S3
+     - The excursion also happens after power-down ends, while the top
+       sources are still off.
+     - serious
+     - The clamps hold until the release timer, about 107 ns after bias_en
+       at tt and ss_hot.
+     - wakeup_input_excursion rows.
+   * - S4
+     - MIN_WAIT cut before the loads settle.
+     - minor
+     - MIN_WAIT was cut after the circuit changes, from the worst corner with
+       the reference on and late.
+     - wakeup_margin rows; the crossings and the +40 uA input are recorded
+       in the corner record, outside CI.
+   * - S5
+     - A late reference limits the shortest wait.
+     - minor
+     - With the boost the late reference costs at most 2 ns of margin; the
+       aim of 400 ns is missed by 8.75 ns with the reference on as well, so
+       no lead time is needed in the pin table.
+     - wakeup_margin_iref.
+   * - D1
+     - The top source's current did not match its comment (360 uA from 17
+       fingers).
+     - minor
+     - The headroom testbench prints the top-source current from the
+       input-stage supply, 352.5 uA at tt, and the comment gives 340 uA by
+       ratio and that reading.
+     - headroom testbench.
+   * - D2
+     - The power-down table of the datasheet did not add up.
+     - minor
+     - One table whose parts sum to their totals (datasheet, section 6).
+     - Read against the flow's power report.
+   * - D3
+     - The wake-up figure showed no settling margin.
+     - serious
+     - The settling margin rows (W1).
+     - wakeup testbench at every corner.
+   * - D4
+     - The model's input pole rested on a small difference of Re(Y).
+     - minor
+     - The spread is the transducer shunt's share between the sides (design
+       note 30). A transistor THD run at 9.6875 MHz stands in the model
+       records, 0.11 dB from the model.
+     - make model-records, outside CI.
+   * - D5
+     - Side n of the core was not an exact mirror of side p.
+     - minor
+     - Stubs and tracks through the drawing's sign (design note 31). The
+       extracted gate wiring agrees within 0.47 %.
+     - sampled_mirror configuration in CI.

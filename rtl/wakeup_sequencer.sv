@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module wakeup_sequencer #(
-    parameter int MIN_WAIT = 5
+    parameter int MIN_WAIT = 6
 ) (
     input  logic       clk,
     input  logic       rst_n,

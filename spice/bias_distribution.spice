@@ -154,13 +154,15 @@ xputr  trim enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 * dominant pole, to vdd so the trim sources see no supply ripple
 xctr   vdd trim cap_cmim w=52u l=52u
 
-* Trim preset while the boost runs. A full copy of one trim source closes
-* into a diode at 40 uA, the middle of the trim range, and its sink slews the
-* dominant-pole capacitor in about 60 ns.
+* Trim preset until the input clamps let go. A full copy of one trim source
+* closes into a diode at 40 uA, the middle of the trim range, and its sink
+* slews the dominant-pole capacitor in about 60 ns. It ends with the release
+* timer, well before the boost, so the loop has the rest of the wait to trim.
 xtpd   tpd  trim    vdd  vdd sg13_lv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.1u pd=81.52u
-xtpw   trim boost   tpd  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xtpw   trim rdly    tpd  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xtps   tpd  vbn     tpss vss sg13_lv_nmos w=16u l=2u ng=4 as=3.64p ad=3.04p ps=21.82u pd=17.52u
-xtpsf  tpss boost   vss  vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=34.72u pd=16.76u
+xtpsr  tpss rdly    tpsf vss sg13_lv_nmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xtpsf  tpsf boost   vss  vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=34.72u pd=16.76u
 
 * wire load estimate
 cwbn   vbn vss 50f

@@ -16,7 +16,7 @@ module sequencer_tb;
     localparam realtime ASSERT       = 1.0;
     localparam realtime OFF_EDGE     = 10.0;
     localparam realtime STOPPED      = 100.0;
-    localparam int      MIN_WAIT     = 5;
+    localparam int      MIN_WAIT     = 6;
     localparam int      GATE_SETTLE  = 4;
     localparam int      GATE_WINDOW  = 8;
     localparam int      STRETCH      = 10;
