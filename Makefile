@@ -130,7 +130,7 @@ ripple-asymmetry: cosim layout
 # crossings of the specification's ranges. The corners live in records/, so
 # the sign-off configurations do not run them.
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_cold_high,ss_hot_fast_passives,ff_hot_slow_passives
-CROSSING_BENCHES := headroom input_loop replica_loop tia_loop cm_loop offset wakeup powerdown noise ripple thd
+CROSSING_BENCHES := headroom input_loop replica_loop tia_loop cm_loop offset wakeup powerdown pd_excursion noise ripple thd
 
 crossings: cosim layout
 	mkdir -p build

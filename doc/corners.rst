@@ -5,13 +5,15 @@ nitcurrentsampler corner record
 1. Runs
 =======
 
-Two records were run outside CI on commit f3b5ff4, with the sampled mirror
-simulated from its extracted layout and every other block as a schematic.
-``make crossings`` runs each block's short testbenches, the ripple and the
-THD testbench once, without mismatch, at the crossings of the specification's
-ranges (records/crossings.toml). ``make mismatch`` runs the thd, ripple and
-offset testbenches with 30 fixed-seed mismatch samples at ss_cold and
-ff_hot. Both used signoff 1.6c on 8 cores, and took 13 and 58 minutes.
+Two records were run outside CI, with the sampled mirror simulated from its
+extracted layout and every other block as a schematic. ``make crossings``
+runs each block's short testbenches, the ripple and the THD testbench once,
+without mismatch, at the crossings of the specification's ranges
+(records/crossings.toml); it was last run on the circuit of commit 3ceab66,
+with signoff 1.6c on 8 cores in about 8 minutes. ``make mismatch`` runs the
+thd, ripple and offset testbenches with 30 fixed-seed mismatch samples at
+ss_cold and ff_hot; it was last run on commit f3b5ff4, before the bias
+start-up, the vb3 leg and the power-down clamps, and took 58 minutes.
 
 The crossing corners are listed below. Slow and cold is the corner ss_cold
 of the specification itself.
@@ -38,45 +40,43 @@ Figure                     Limit      ss_cold     ff_hot      ff_cold     ss_hot
                                                   _low        _high       _fast       _slow
                                                                           _passives   _passives
 =========================  =========  ==========  ==========  ==========  ==========  ==========
-thd (dBc)                  <= -46     -55.8       -56.3       -67.5       -56.9       -59.4
-sample error (%)           <= 1       0.185       0.157       0.045       0.149       0.119
-ripple error (uA)          <= 0.4     0.00003     0.00003     0.00001     0.00004     0.00002
-offset (uA)                           0.0002      0.0002      0.0003      0.0002      0.0002
+thd (dBc)                  <= -46     -55.5       -56.2       -67.4       -55.6       -60.1
+sample error (%)           <= 1       0.183       0.158       0.045       0.173       0.105
+ripple error (uA)          <= 0.4     0.00000     0.00000     0.00000     0.00000     0.00000
+offset (uA)                           0.00001     0.00001     0.00002     0.00001     0.00001
 noise (uA)                 <= 0.15    0.058       0.062       0.070       0.057       0.063
-noise_sampled (uA)         <= 0.15    0.092       0.102       0.122       0.091       0.103
-wakeup (ns)                <= 1000    558.75      558.75      558.75      558.75      558.75
-wakeup_iref (ns)           <= 1000    558.75      558.75      558.75      558.75      558.75
-powerdown current (uA)     <= 0.5     0.0023      0.041       0.0052      0.0028      0.050
-input loop margin (deg)    >= 45      68.9        65.8        59.5        68.7        66.3
-replica loop margin (deg)  >= 45      77.4        76.4        75.5        76.9        76.7
-TIA loop margin (deg)      >= 45      56.6        64.1        56.6        64.3        62.2
-cm loop margin (deg)       >= 45      59.4        75.7        75.3        75.4        75.8
-headroom (mV)              >= 0       51.9        2.3         78.1        -20.7       -32.9
+noise_sampled (uA)         <= 0.15    0.092       0.102       0.122       0.090       0.104
+wakeup (ns)                <= 1000    458.75      458.75      458.75      458.75      458.75
+wakeup_iref (ns)           <= 1000    458.75      458.75      458.75      458.75      458.75
+settling margin (ns)       >= 50      116.6       83.7        141.9       135.0       85.1
+margin, iref late (ns)     >= 50      117.9       85.3        143.7       137.3       86.5
+powerdown current (uA)     <= 0.5     0.0053      0.111       0.094       0.0076      0.235
+power-down excursion (mV)  <= 100     12.7        9.4         6.8         14.0        7.7
+wake-up excursion (mV)     <= 100     23.8        22.6        32.8        26.5        26.3
+input loop margin (deg)    >= 45      68.7        65.9        59.4        68.2        66.5
+replica loop margin (deg)  >= 45      77.0        76.2        75.3        75.8        76.9
+TIA loop margin (deg)      >= 45      57.0        64.0        56.7        64.0        61.9
+cm loop margin (deg)       >= 45      65.2        79.4        78.7        78.7        80.0
+headroom (mV)              >= 0       22.1        2.1         68.3        15.4        15.5
 =========================  =========  ==========  ==========  ==========  ==========  ==========
 
-Every row holds at every crossing except headroom at the two corners that
-set the passives against the transistors. The power-down run at ff, 85 C and
-1.08 V (ff_hot_low) reads 0.041 uA.
+Every row holds at every crossing. The ripple and offset figures are below
+0.5e-5 uA and 2.5e-5 uA, from the extracted core's own asymmetry. The
+excursions are the largest swing of either input node above vdd or below
+vss, in power-down with the full-scale tone and from the enable edge to
+sample_en. The least headroom, 2.1 mV at ff_hot_low, is Ib1 at +-40 uA.
 
 3. Headroom with the passives against the transistors
 =====================================================
 
-The input node sits vdd - V_A below the supply, and that drop is 20 uA from
-the vbp mirror chain through the rppd resistor of the vb3 leg. The drop
-therefore follows the resistor corner, which spreads 10 % either way apart
-from the MOS corner. It must lie above the Vdsat of M4 and below Vsg4 less
-the Vdsat of M3r, a window about 57 mV wide at ff_hot. With ff transistors
-and the wcs resistor the drop grows, and M3r sits 32.9 mV into triode at
-+-40 uA (the vbp-diode cascode 21.5 mV). With ss transistors and the bcs
-resistor the drop shrinks, and M4 sits 20.7 mV into triode at +-40 uA. At
-both corners THD, the sample error and every margin still hold, so the copy
-error that the triode devices add stays small in the figures.
-
-A resistor of another kind does not help, because rppd already has the
-kit's narrowest spread. The fix is a drop that tracks the transistors, for
-example a vb3 reference taken from a replica of the M4 gate voltage, and it
-is not built. The case stands in signoff/pending as
-headroom_passive_crossings with both figures.
+The input node sits vdd - V_A below the supply. That drop was 20 uA through
+the rppd resistor of the vb3 leg, so it followed the resistor corner while
+its window (above the Vdsat of M4, below Vsg4 less the Vdsat of M3r) follows
+the transistors; the crossings with the passives against the transistors
+read -32.9 mV (M3r, ff_hot_slow_passives) and -20.7 mV (M4,
+ss_hot_fast_passives). vb3 now comes from a replica of M4 under M3r through
+a source follower (design notes, section 27), so the drop moves with the
+transistor corner, and the same two crossings read 15.5 and 15.4 mV.
 
 4. Mismatch
 ===========

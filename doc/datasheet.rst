@@ -166,13 +166,13 @@ enable rising at 100.1 ns and clk rising at 10 ns and every 50 ns after it.
 Event              Condition                               Time at tt
 =================  ======================================  ============
 bias_en rises      third gated clk edge after enable       210.4 ns
-sample_en rises    max(wait_cycles, 8) cycles later        610.4 ns
-held output valid  within 1 % of full scale for good       658.9 ns
-ready rises        two cycles after sample_en              710.4 ns
+sample_en rises    max(wait_cycles, 6) cycles later        510.4 ns
+held output valid  within 1 % of full scale for good       558.9 ns
+ready rises        two cycles after sample_en              610.4 ns
 =================  ======================================  ============
 
 The wake-up row measures from enable to the held output within 1 % of full
-scale, 558.75 ns at every corner. Since ready follows two cycles after
+scale, 458.75 ns at every corner. Since ready follows two cycles after
 sample_en, ready never rises before the held output is valid.
 
 That figure is set by the minimum wait, so the wakeup testbench also gives

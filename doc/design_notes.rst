@@ -362,11 +362,19 @@ sample_en rises 250 ns after bias_en, and the clock's sample edges kick
 every line by a few mV, so the figures beyond 250 ns overstate the settling
 of the lines themselves. The boost runs from 6 to 161 ns after bias_en at
 tt (10 to 164 ns at ss_hot), the clamps let go at 107 ns, and vbp
-undershoots its level by 1.2 mV at tt and not at all at ss_hot. The output settles 50.7 ns or more before sample_en at every corner
-with the reference on and late, and the minimum wait falls from eight to
-five cycles, so the wake-up reads 408.75 ns. Four cycles would give 358.75
-ns but only about 25 ns of margin at ss_cold, so the aim of 400 ns is missed
-by 8.75 ns.
+undershoots its level by 1.2 mV at tt and not at all at ss_hot.
+
+The minimum wait was cut last, from the worst corner with the reference on
+and late and with the input at +20 and +40 uA. At five cycles the margin
+held 50.7 ns at +20 uA but only 20.7 ns at +40 uA (ss_cold), where the
+trim line and the outputs' common mode settle last. Ending the trim preset
+with the clamps instead of with the boost gained 8 ns at tt, and a boosted
+pull-down on vb3 lost 16 ns and was dropped. The minimum wait is therefore
+six cycles, the margin reads 70.7 ns or more at +40 uA and 95.8 ns or more
+at +20 uA over the five corners (wakeup testbench, schematic, core
+extracted, commit 3ceab66), and the wake-up reads 458.75 ns, against 558.75
+ns before. The aim of 400 ns is missed by 58.75 ns. The late reference
+moves the margin by at most 2 ns, so it does not set the wait.
 
 27. vb3 from a replica of M4 under M3r
 ======================================
@@ -432,6 +440,10 @@ from the core as schematic and the 1.26 uA from its extracted netlist,
 whose per-finger devices take other draws; with another seed the two
 swap (0.98 and 1.26 uA). Both are draws of one spread.
 
+On the repaired circuit (commit 3ceab66 with the operating-point hint of
+the static testbenches), whose added devices draw other numbers again, the
+offset testbench reads 1.09 uA at tt over 30 samples.
+
 Three resizes were tried at the same inversion level. Stacked sinks for Ib1
 and J_sub with the TIA loads at four times their area reached 0.938 uA but
 quadrupled the gate area on vbn, so the wake-up failed at every corner and
@@ -451,9 +463,12 @@ share of it set by the two memory gm (1.20 and 1.68 mS at +-40 uA). That
 share predicts 3.23 and 2.38 ns for side p, against 3.38 and 2.19 ns
 fitted, and the spread falls to 0.24 ns when the shunt is split to ground.
 With the pole held flat the model missed the transistors by 1.5 to 3 dB
-from 5.94 to 9.69 MHz. As fitted, it reads -53.74 dBc against -53.85 dBc
-for the transistors at 9.6875 MHz (tt, core extracted), 0.11 dB apart, and
-the transistor run stands in the model records beside the model's row.
+from 5.94 to 9.69 MHz. As fitted, it read -53.74 dBc against -53.85 dBc
+for the transistors at 9.6875 MHz (tt, core extracted, commit 17ec550),
+0.11 dB apart, and the transistor run stands in the model records beside
+the model's row. Refitted on the circuit of commit 3ceab66 (make
+model-records), the model reads -53.17 dBc against -53.27 dBc, 0.10 dB
+apart.
 
 31. Side n of the drawn core wired as the mirror of side p
 ==========================================================
@@ -467,3 +482,38 @@ sides exchanged, and both spines of a pair span the taps of both sides. The
 extracted gate_p and gate_n wiring reads 40.24 and 40.43 fF (0.47 %), the
 hold nodes 49.14 and 49.17 fF with 0.114 fF of track coupling onto each, and
 THD on the extracted core moved by at most 0.04 dB.
+
+32. Operating point of the hold phase in the model's dynamics run
+=================================================================
+
+With the boost and the trim preset of note 26, the model testbench stopped
+in its hold phase: the hold node read 0.14 V off its gate. Plain Newton,
+gmin stepping and source stepping all failed for that operating point, and
+ngspice's transient fallback ran instead. In the fallback's 10 us the 1 MH
+tie of a hold node cannot move the node, so the tie had no effect.
+
+Operating points run alone on scratch copies of the netlist at the six
+states of that testbench (tt, track and hold at -40, 0 and +40 uA) showed
+that the two timer nodes, held at DC only by their vbn sinks, float in
+every Newton iterate in which vbn is low, and that the boost line feeds
+both the vbp boost and the trim preset: with either timer node forced to
+vss, or with the preset or the vbp boost taken off the boost line, the hold
+states converged. A design repair was tried and dropped: the preset's foot
+on enable and a 0.15u/20u leak on each timer node made the three hold
+states converge, but the leak's gate load on enable and the 8 % shorter
+timers cost 24 ns of settling margin at ss_cold with +40 uA (70.7 to 47.1
+ns, wakeup testbench, schematic, core extracted), and smaller changes (the
+leak on the sink side, a stronger enable buffer) moved the convergence from
+one state to another without a pattern. Newton's path, not the circuit,
+was at fault, so the circuit stays as it was.
+
+The testbench now ties each hold node hard in hold (1 Ohm, 1 nH) at its
+track gate level and takes the free node from three AC runs of the linear
+network: the input current with the nodes tied, then 1 V on each tie in
+turn, solving the 2 by 2 admittance that the ties see. On a netlist whose
+hold states converged by Newton (the dropped repair above), every column
+of the two forms agreed within 1.3e-4 from 10 kHz to 10 MHz, the old
+form's 1 MH standing for most of that at 10 kHz. On the circuit of commit
+3ceab66 the model testbench passes again: -59.88 dBc from the model against
+-60.78 dBc from the transistors, 0.9 dB apart (model testbench at tt,
+schematic, core extracted).

@@ -447,8 +447,13 @@ over the whole record, when ss_hot turned out to settle after sample_en.
 The wake-up and power-down state of 01b5547 were read from a rerun of the
 wakeup testbench that saved the bias lines (W1, W2), and one reader with no
 part in the repair plan read it against the netlists (S1 to S5). The drawn
-core, the model and the sequencer had been reviewed before (D1 to D5). The
-cases below carry the fix the design now has and the run that covers it.
+core, the model and the sequencer had been reviewed before (D1 to D5). A
+second reader with no part in the repair read its netlists and testbenches
+while the repair was in progress and gave R1 to R6; the fixes below came
+after, and the later change of the model's dynamics run (design note 32) is
+a testbench change it did not read.
+The cases below carry the fix the design now has and the run that covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +471,7 @@ cases below carry the fix the design now has and the run that covers it.
      - serious
      - A timed boost of four copies of the vbp leg at its own density, a
        trim preset, vb3 from its own leg fed by vbn (design notes 26 and
-       27). The minimum wait fell from eight to five cycles.
+       27). The minimum wait fell from eight to six cycles.
      - wakeup_margin and wakeup_margin_iref at five corners in CI.
    * - W2
      - Input nodes and outputs floated in power-down, and the input node
@@ -510,9 +515,9 @@ cases below carry the fix the design now has and the run that covers it.
    * - S5
      - A late reference limits the shortest wait.
      - minor
-     - With the boost the late reference costs at most 2 ns of margin; the
-       aim of 400 ns is missed by 8.75 ns with the reference on as well, so
-       no lead time is needed in the pin table.
+     - With the boost the late reference costs at most 2 ns of margin, so
+       the full-scale input, not the reference, sets the wait of six cycles,
+       and no lead time is needed in the pin table.
      - wakeup_margin_iref.
    * - D1
      - The top source's current did not match its comment (360 uA from 17
@@ -537,7 +542,7 @@ cases below carry the fix the design now has and the run that covers it.
      - minor
      - The spread is the transducer shunt's share between the sides (design
        note 30). A transistor THD run at 9.6875 MHz stands in the model
-       records, 0.11 dB from the model.
+       records, 0.10 dB from the model on the circuit of commit 3ceab66.
      - make model-records, outside CI.
    * - D5
      - Side n of the core was not an exact mirror of side p.
@@ -545,3 +550,58 @@ cases below carry the fix the design now has and the run that covers it.
      - Stubs and tracks through the drawing's sign (design note 31). The
        extracted gate wiring agrees within 0.47 %.
      - sampled_mirror configuration in CI.
+   * - R1
+     - MIN_WAIT was cut with the testbench's +20 uA input only; at +40 uA
+       and five cycles the margin read 20.7 ns at ss_cold.
+     - serious
+     - MIN_WAIT cut again with +40 uA as well: six cycles, 458.75 ns. The
+       margin reads 70.7 ns or more at +40 uA over the five corners with
+       the reference on and late (design note 26).
+     - wakeup_margin rows at +20 uA in CI; the +40 uA runs are recorded in
+       design note 26, outside CI.
+   * - R2
+     - vb3 held at vss in power-down: its follower pulls it up at wake-up,
+       the wake-up supply surge reads 6.05 mA at tt, and its thin gate oxide
+       stands off vdd in power-down.
+     - minor
+     - Kept. vb3 at vdd with a boosted pull-down halved the power-down
+       current but broke the wake-up at the slow corners (design note 28).
+       The tunnelling current is the largest part of the power-down current
+       at ff_hot, inside its row.
+     - powerdown_current at five corners in CI; the surge is a reading of
+       the wakeup testbench, not a row.
+   * - R3
+     - The headroom row is judged without mismatch, and the least crossing
+       figure is 2.1 mV.
+     - serious
+     - Not mended. Over 30 fixed-seed mismatch samples the headroom testbench
+       reads at least 8.99 mV at ss_hot, 17.2 mV at ss_cold and 11.0 mV at
+       ff_hot (sigma 2.8, 1.9 and 2.7 mV), but at the crossing ff_hot_low
+       4 of 30 samples fall below zero, the least at -2.73 mV (Ib1 at
+       +-40 uA). The row is the specification's, without mismatch, and
+       holds; the samples are a record outside CI.
+     - headroom at five corners in CI; the samples by hand with signoff sim
+       --samples 30.
+   * - R4
+     - The boost and the clamp release run for fixed times, not to events.
+     - minor
+     - Kept: both timers discharge their capacitors with vbn sinks, so they
+       scale with the reference current; a boost ended by a ready detector
+       left a second, half-boosted operating point (design note 26).
+     - wakeup rows with the reference on and late at five corners in CI and
+       at the five crossings.
+   * - R5
+     - vb3 overshoots at wake-up while the follower pulls it up.
+     - minor
+     - Kept: a boosted pull-down on vb3 lost 16 ns of settling margin and
+       was dropped (design note 26).
+     - wakeup_margin rows.
+   * - R6
+     - The idle boost legs and the trim preset hang their capacitance on vbp
+       and on the trim line in operation; the outputs at vdd in power-down
+       are not in the pin table.
+     - minor
+     - The loop margins are measured with them in place (cm loop 65.2 deg
+       at least over the crossings). The pin table gives the outputs at vdd
+       in power-down.
+     - cm_loop_margin, input_loop_margin in CI; README pin table.

@@ -16,6 +16,17 @@ itransducer inn inp dc 0 ac 1
 * track arm stops the track operating point at +40 uA with the loops closed,
 * so this run lowers it to 1 GOhm, which moves V_H by under 1 uV through the
 * closed switch.
+*
+* In hold the tie's 1 MH keeps the node free above 10 kHz only while the
+* operating point converges by Newton's own steps: where ngspice falls back
+* on its transient operating point, the inductor cannot move the node in the
+* fallback's 10 us and the hold node lands off its level. The hold phase
+* therefore ties each hold node hard (1 Ohm, 1 nH) at its track gate level
+* and takes the free node from three AC runs of the linear network: the input
+* current with the nodes tied, then 1 V on each tie in turn. With G the
+* admittance that the ties see and K their current per ampere of input, the
+* free nodes move by G^-1 (I_probe - K I_in), and every other node by its
+* tied response plus its response to those moves.
 .include ../hold_tie.spice
 iprobe_p 0 xdut.xcore.hold_p dc 0 ac 0
 iprobe_n 0 xdut.xcore.hold_n dc 0 ac 0
@@ -33,6 +44,9 @@ alterparam hold_tie_track_ohm=1e9
 
 foreach state 1 0
   alterparam clock_state=$state
+  if $state = 0
+    alterparam hold_tie_henry=1e-9
+  end
   reset
   set phase = track
   if $state = 0
@@ -85,35 +99,73 @@ foreach state 1 0
     set input_plot = $curplot
     setplot $collector
     let frequency = {$input_plot}.frequency
-    foreach node gate_p gate_n
-      let {$phase}_{$load}_{$node}_re = real({$input_plot}.v(xdut.{$node}))
-      let {$phase}_{$load}_{$node}_im = imag({$input_plot}.v(xdut.{$node}))
-      set columns = ( $columns {$phase}_{$load}_{$node}_re {$phase}_{$load}_{$node}_im )
-    end
-    foreach node hold_p hold_n
-      let {$phase}_{$load}_{$node}_re = real({$input_plot}.v(xdut.xcore.{$node}))
-      let {$phase}_{$load}_{$node}_im = imag({$input_plot}.v(xdut.xcore.{$node}))
-      set columns = ( $columns {$phase}_{$load}_{$node}_re {$phase}_{$load}_{$node}_im )
+    if $state = 1
+      foreach node gate_p gate_n
+        let {$phase}_{$load}_{$node}_re = real({$input_plot}.v(xdut.{$node}))
+        let {$phase}_{$load}_{$node}_im = imag({$input_plot}.v(xdut.{$node}))
+        set columns = ( $columns {$phase}_{$load}_{$node}_re {$phase}_{$load}_{$node}_im )
+      end
+      foreach node hold_p hold_n
+        let {$phase}_{$load}_{$node}_re = real({$input_plot}.v(xdut.xcore.{$node}))
+        let {$phase}_{$load}_{$node}_im = imag({$input_plot}.v(xdut.xcore.{$node}))
+        set columns = ( $columns {$phase}_{$load}_{$node}_re {$phase}_{$load}_{$node}_im )
+      end
     end
 
-    * Hold-node capacitance and output lag, from an AC current into each hold
-    * node in antiphase. A current into one side alone lets the common-mode
-    * loop halve the output step and shape its lag.
     if $state = 0
+      * 1 V on each tie in turn
       alter itransducer acmag=0
-      alter iprobe_p acmag=1
-      alter iprobe_n acmag=1
-      alter iprobe_n acphase=180
+      alter vhold_p acmag=1
       ac dec 1 10k 10meg
-      set probe_plot = $curplot
+      set drive_p_plot = $curplot
+      alter vhold_p acmag=0
+      alter vhold_n acmag=1
+      ac dec 1 10k 10meg
+      set drive_n_plot = $curplot
+      alter vhold_n acmag=0
       setplot $collector
-      foreach node hold_p hold_n
-        let probe_{$load}_{$node}_re = real({$probe_plot}.v(xdut.xcore.{$node}))
-        let probe_{$load}_{$node}_im = imag({$probe_plot}.v(xdut.xcore.{$node}))
-        set columns = ( $columns probe_{$load}_{$node}_re probe_{$load}_{$node}_im )
+
+      * current from each tie into its node; g_ab is node a's per volt on tie b
+      let k_p = -{$input_plot}.i(vhold_p)
+      let k_n = -{$input_plot}.i(vhold_n)
+      let g_pp = -{$drive_p_plot}.i(vhold_p)
+      let g_np = -{$drive_p_plot}.i(vhold_n)
+      let g_pn = -{$drive_n_plot}.i(vhold_p)
+      let g_nn = -{$drive_n_plot}.i(vhold_n)
+      let det = g_pp * g_nn - g_pn * g_np
+
+      * free hold nodes under the input current alone
+      let free_p = (g_pn * k_n - g_nn * k_p) / det
+      let free_n = (g_np * k_p - g_pp * k_n) / det
+      foreach node gate_p gate_n
+        let response = {$input_plot}.v(xdut.{$node}) + {$drive_p_plot}.v(xdut.{$node}) * free_p + {$drive_n_plot}.v(xdut.{$node}) * free_n
+        let {$phase}_{$load}_{$node}_re = real(response)
+        let {$phase}_{$load}_{$node}_im = imag(response)
+        set columns = ( $columns {$phase}_{$load}_{$node}_re {$phase}_{$load}_{$node}_im )
       end
-      let probe_{$load}_output_re = real({$probe_plot}.v(outp) - {$probe_plot}.v(outn))
-      let probe_{$load}_output_im = imag({$probe_plot}.v(outp) - {$probe_plot}.v(outn))
+      let {$phase}_{$load}_hold_p_re = real(free_p)
+      let {$phase}_{$load}_hold_p_im = imag(free_p)
+      let {$phase}_{$load}_hold_n_re = real(free_n)
+      let {$phase}_{$load}_hold_n_im = imag(free_n)
+      set columns = ( $columns {$phase}_{$load}_hold_p_re {$phase}_{$load}_hold_p_im )
+      set columns = ( $columns {$phase}_{$load}_hold_n_re {$phase}_{$load}_hold_n_im )
+
+      * Hold-node capacitance and output lag, from 1 A into hold_p and -1 A
+      * into hold_n with the input at rest. A current into one side alone lets
+      * the common-mode loop halve the output step and shape its lag.
+      let probe_p = (g_nn + g_pn) / det
+      let probe_n = -(g_np + g_pp) / det
+      let output_p = {$drive_p_plot}.v(outp) - {$drive_p_plot}.v(outn)
+      let output_n = {$drive_n_plot}.v(outp) - {$drive_n_plot}.v(outn)
+      let probe_output = output_p * probe_p + output_n * probe_n
+      let probe_{$load}_hold_p_re = real(probe_p)
+      let probe_{$load}_hold_p_im = imag(probe_p)
+      let probe_{$load}_hold_n_re = real(probe_n)
+      let probe_{$load}_hold_n_im = imag(probe_n)
+      let probe_{$load}_output_re = real(probe_output)
+      let probe_{$load}_output_im = imag(probe_output)
+      set columns = ( $columns probe_{$load}_hold_p_re probe_{$load}_hold_p_im )
+      set columns = ( $columns probe_{$load}_hold_n_re probe_{$load}_hold_n_im )
       set columns = ( $columns probe_{$load}_output_re probe_{$load}_output_im )
     end
   end

@@ -37,26 +37,29 @@ clk. The blocks are listed below, one file each.
 
 | Block | File | Contents |
 |---|---|---|
-| input_stage | spice/input_stage.spice | top PMOS sources, CG PMOS M3, Ib1 sinks and loop capacitors C1 of both sides |
+| input_stage | spice/input_stage.spice | top PMOS sources, CG PMOS M3, Ib1 sinks, loop capacitors C1 and power-down input clamps of both sides |
 | sampled_mirror (drawn) | spice/sampled_mirror.spice, layout/sampled_mirror.py | M1, M2 and their footers, switches, hold capacitors, replicas M3r with their sinks, both sides |
 | mirror_output | spice/mirror_output.spice | M4, M5, J_sub, trim sources, C_X, load-gate pull-ups, enable buffer of both leaves |
-| bias_distribution | spice/bias_distribution.spice | bias lines from iref, vb3 referred to vdd, common-mode loop |
-| tia | spice/tia.spice | two two-stage Miller OTAs, each with 5 kΩ rppd and 0.4 pF feedback |
+| bias_distribution | spice/bias_distribution.spice | bias lines from iref, vb3 from a replica of M4 under M3r, start-up boost and clamp timers, common-mode loop |
+| tia | spice/tia.spice | two two-stage Miller OTAs, each with 5 kΩ rppd and 0.4 pF feedback, outputs pulled to vdd in power-down |
 | clock_driver | spice/clock_driver.spice | track = bias_en and (clk or not sample_en), thick-oxide |
 | analog top | spice/nitcurrentsampler.spice | instances and the joins of every loop |
 | wakeup_sequencer | rtl/wakeup_sequencer.sv | clock gate, enable synchroniser, wait counter |
 
 Every analog block buffers bias_en with thick-oxide inverters on vdd and
-cuts each ground leg with an sg13_hv footer in power-down. The sequencer
-raises bias_en, then sample_en after max(wait_cycles, 8) cycles, then ready.
+cuts each ground leg with an sg13_hv footer in power-down. For a fixed time
+after bias_en rises, four more copies of the vbp leg speed its start-up and
+a diode presets the trim line, and the input clamps let go once the top
+sources carry their current. The sequencer
+raises bias_en, then sample_en after max(wait_cycles, 6) cycles, then ready.
 All three fall with enable, with or without a clock.
 
 The pins of the macro are listed below.
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| inp, inn | current in | held at vdd - 0.30 V | transducer current i, ±40 µA full scale |
-| outp, outn | out | vref ± 0.2 V | held differential output, 2 pF load each |
+| inp, inn | current in | held at vdd - 0.30 V, at vdd in power-down | transducer current i, ±40 µA full scale |
+| outp, outn | out | vref ± 0.2 V, vdd in power-down | held differential output, 2 pF load each |
 | vref | in | 0.65 V | TIA reference |
 | iref | current in | 20 µA into the pin | bias reference from a source outside vdd. Its diode leg stays on in power-down, so the reference's own 20 µA is not part of the power-down current. |
 | clk | in | dvdd | 20 MHz sample clock, track while high |
@@ -82,7 +85,7 @@ lines. The GDS is built by `make layout` and never committed.
 
 rtl/wakeup_sequencer.sv gates its own clock with the kit's latch clock gate,
 passes enable through three synchroniser stages and raises bias_en on the
-third gated edge, sample_en after max(wait_cycles, 8) cycles and ready two
+third gated edge, sample_en after max(wait_cycles, 6) cycles and ready two
 cycles later (rtl/README.rst). A self-checking testbench around the
 sequencer and the real-number model checks that order and wait for
 wait_cycles of 0, 1, 8 and 15, enable falling with the clock running and
