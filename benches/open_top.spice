@@ -14,8 +14,8 @@
 + mirror_sum_p tia_sum_p mirror_sum_n tia_sum_n
 + vdd_bias vdd_clock vdd_input vdd_mirror vdd_tia
 
-xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim_out release vdd_bias vss
-+      bias_distribution
+xbias  iref bias_en sample_en vbp vbn vb3 vtail vout outp outn vref trim_out release
++      vdd_bias vss bias_distribution
 xclock clk sample_en bias_en track vdd_clock vss clock_driver
 
 xin    inp stage_gate_p inn stage_gate_n vbp vbn vb3 release bias_en vdd_input vss

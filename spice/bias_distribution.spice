@@ -2,8 +2,8 @@
 * bias_distribution.spice  bias lines from the bench reference current
 * ============================================================================
 
-.subckt bias_distribution iref bias_en vbp vbn vb3 vtail vout outp outn vref trim release
-+ vdd vss
+.subckt bias_distribution iref bias_en sample_en vbp vbn vb3 vtail vout outp outn vref trim
++ release vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable buffer
@@ -59,6 +59,12 @@ xdlp   dly   enable  vdd   vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xdln   dly   enable  dlys  vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdls   dlys  vbn     vss   vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcdl   dly   vss     cap_cmim w=36.5u l=36.5u
+* Once sample_en is up, at least six cycles (300 ns) after bias_en, the
+* timers have long run out (165 ns at ss_hot). A pull-down on each timer node
+* then holds it at vss whatever vbn does, against ripple coupled onto it, and
+* in every Newton iterate of an awake operating point, where the vbn sink
+* alone left the node floating while vbn was low. Off in power-down.
+xdlh   dly   sample_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boost_b = nand(dly, enable)
 xbsp1  boost_b dly    vdd  vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -81,6 +87,8 @@ xrtp   rdly  enable  vdd   vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xrtn   rdly  enable  rdlys vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrts   rdlys vbn     vss   vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcrt   rdly  vss     cap_cmim w=28u l=28u
+* the same pull-down as the boost timer's
+xrth   rdly  sample_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrlp   release rdly  vdd   vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrln   release rdly  vss   vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Bias and clock
 * ----------------------------------------------------------------------------
-xbias  iref bias_en vbp vbn vb3 vtail vout outp outn vref trim release vdd vss
-+      bias_distribution
+xbias  iref bias_en sample_en vbp vbn vb3 vtail vout outp outn vref trim release vdd
++      vss bias_distribution
 xclock clk sample_en bias_en track vdd vss clock_driver
 
 * ----------------------------------------------------------------------------
