@@ -421,9 +421,12 @@ wake-up, brought the power-down current to 0.125 uA but broke the wake-up
 at the slow corners, and thick-oxide gates in the timers made them too slow
 at 1.08 V. Both forms were dropped.
 
-The operating points of thd, offset, ripple and wakeup still fall back on
-ngspice's transient: these testbenches start asleep, where the timers and
-the powered-down legs leave nodes held only by leakage.
+In the clean CI run of commit da109f6 the operating points of thd, offset,
+ripple, wakeup and pd_excursion still fall back on ngspice's transient at
+some corners or samples: these testbenches start asleep, where the hold
+nodes behind the open switches and the nodes inside the cut legs are held
+only by leakage. The loop, headroom and noise testbenches, which
+start awake, no longer need it (design note 32).
 
 29. Offset set by the sinks, not by the M3 family
 =================================================
@@ -483,37 +486,62 @@ extracted gate_p and gate_n wiring reads 40.24 and 40.43 fF (0.47 %), the
 hold nodes 49.14 and 49.17 fF with 0.114 fF of track coupling onto each, and
 THD on the extracted core moved by at most 0.04 dB.
 
-32. Operating point of the hold phase in the model's dynamics run
-=================================================================
+32. Operating points of the awake macro and the timer nodes
+===========================================================
 
 With the boost and the trim preset of note 26, the model testbench stopped
 in its hold phase: the hold node read 0.14 V off its gate. Plain Newton,
 gmin stepping and source stepping all failed for that operating point, and
 ngspice's transient fallback ran instead. In the fallback's 10 us the 1 MH
-tie of a hold node cannot move the node, so the tie had no effect.
+tie of a hold node cannot move the node, so the tie had no effect. A clean
+CI run of commit 5f316f0 then lost the input-loop and TIA-loop margins at
+tt the same way, and its loop testbenches took 60 to 120 s a run.
 
 Operating points run alone on scratch copies of the netlist at the six
-states of that testbench (tt, track and hold at -40, 0 and +40 uA) showed
-that the two timer nodes, held at DC only by their vbn sinks, float in
-every Newton iterate in which vbn is low, and that the boost line feeds
-both the vbp boost and the trim preset: with either timer node forced to
-vss, or with the preset or the vbp boost taken off the boost line, the hold
-states converged. A design repair was tried and dropped: the preset's foot
-on enable and a 0.15u/20u leak on each timer node made the three hold
-states converge, but the leak's gate load on enable and the 8 % shorter
-timers cost 24 ns of settling margin at ss_cold with +40 uA (70.7 to 47.1
-ns, wakeup testbench, schematic, core extracted), and smaller changes (the
-leak on the sink side, a stronger enable buffer) moved the convergence from
-one state to another without a pattern. Newton's path, not the circuit,
-was at fault, so the circuit stays as it was.
+states of the dynamics run (tt, track and hold at -40, 0 and +40 uA) showed
+the cause. The two timer nodes were held at DC only by their vbn sinks, so
+they floated in every Newton iterate in which vbn was low, and the boost
+line feeds both the vbp boost and the trim preset. With both timer nodes
+forced to vss by ideal sources, every state converged by gmin stepping.
 
-The testbench now ties each hold node hard in hold (1 Ohm, 1 nH) at its
-track gate level and takes the free node from three AC runs of the linear
-network: the input current with the nodes tied, then 1 V on each tie in
-turn, solving the 2 by 2 admittance that the ties see. On a netlist whose
-hold states converged by Newton (the dropped repair above), every column
-of the two forms agreed within 1.3e-4 from 10 kHz to 10 MHz, the old
-form's 1 MH standing for most of that at 10 kHz. On the circuit of commit
-3ceab66 the model testbench passes again: -59.88 dBc from the model against
--60.78 dBc from the transistors, 0.9 dB apart (model testbench at tt,
-schematic, core extracted).
+Two repairs were dropped. The preset's foot on enable with a 0.15u/20u leak
+on each timer node made the hold states converge, but the leak's gate load
+on enable and the 8 % shorter timers cost 24 ns of settling margin at
+ss_cold with +40 uA (70.7 to 47.1 ns, wakeup testbench, schematic, core
+extracted), and smaller forms (the leak on the sink side, a stronger enable
+buffer) moved the failure from one state to another.
+
+The timer nodes now each have a 1u/0.13u pull-down gated by sample_en. The
+shortest wait puts sample_en 300 ns after bias_en, when both timers have
+long run out (the boost by 165 ns at ss_hot), so the wake-up is unchanged,
+and the pull-down is off in power-down. In operation it holds both nodes at
+vss against ripple, and in the operating point of an awake macro it holds
+them whatever vbn does: all six states converge by dynamic gmin stepping,
+and the loop testbenches take 24 to 83 s a run (four corners, schematic,
+core extracted).
+
+The dynamics run also no longer trusts Newton in hold: it ties each hold
+node hard (1 Ohm, 1 nH) at its track gate level and takes the free node from
+three AC runs of the linear network, the input current with the nodes tied
+and then 1 V on each tie in turn, solving the 2 by 2 admittance that the ties
+see. On a netlist whose hold states converged by Newton, every column of the
+two forms agreed within 1.3e-4 from 10 kHz to 10 MHz, the old form's 1 MH
+standing for most of that at 10 kHz. The model testbench reads -59.88 dBc
+from the model against -60.78 dBc from the transistors, 0.9 dB apart (tt,
+schematic, core extracted, circuit of commit 3ceab66).
+
+33. The planted wrong bias of M3r caught by the wake-up row
+===========================================================
+
+The planted fault that joins the replica gate of the drawn core to vbp in
+place of vb3 was to fail the model's THD row. On the repaired circuit the
+model's block runs refuse that circuit outright: its held output never
+settles, so the pedestal run stops with an error, and an error is not a
+miss. Milder wrong biases leave the circuit working: with M3r's gate on
+vbn, vtail or vout (up to about 0.2 V above vb3) the model's THD reads
+-60.4 to -60.8 dBc and the transistors' -61.4 to -62.1 dBc, and on trim the
+transfer already turns over. The fault therefore stays as it was and is
+caught by the specification's wake-up row instead, which reads 1499.9 ns
+with it at tt and ss_cold (wakeup testbench, schematic, core extracted),
+against 458.75 ns without.
+
