@@ -9,7 +9,7 @@ nitcurrentsampler is a differential current-mode sample-and-hold hard macro
 on IHP SG13G2 for the receive channel of a wearable ultrasound patch. It
 samples a transducer current of ±40 uA full scale at 20 MS/s from 1.2 V and
 presents the held sample as a differential voltage,
-v(outp) - v(outn) = Z_T i, with Z_T = 9.68 kOhm at tt (the model's
+v(outp) - v(outn) = Z_T i, with Z_T = 9.55 kOhm at tt (the model's
 transfer run). Between receive
 frames it powers down, and its wake-up sequencer brings it back in a fixed
 number of clock cycles.
@@ -95,7 +95,7 @@ at ff. ff_hot_low_logic is ff_hot with dvdd at 1.08 V.
 
 The table gives every row of the specification and the rows that the design
 adds, at each corner where the row is run. All figures come from one run of
-``.ci/run`` on a clean clone of commit 5f6bcb8 (2026-12-25), which runs
+``.ci/run`` on a clean clone of commit 307c0ee (2026-12-25), which runs
 ``signoff run`` on both configurations in signoff/. Transistor figures are
 ngspice runs with the sampled mirror from its extracted layout (capacitance
 only) and every other block as a schematic (source "extracted core"). Rows
@@ -106,39 +106,45 @@ has no periodic noise analysis.
 ===================================  ===========  ========  ========  ========  ========  ==============
 Characteristic                       Limit        tt        ss_cold   ss_hot    ff_hot    Source
 ===================================  ===========  ========  ========  ========  ========  ==============
-THD, 2.1875 MHz, 40 uA (dBc)         ≤ -46        -59.9     -54.8     -54.1     -59.4     extracted core
-THD stretch (dBc)                    ≤ -54        -59.9                                   extracted core
+THD, 2.1875 MHz, 40 uA (dBc)         ≤ -46        -59.7     -54.3     -53.8     -59.6     extracted core
+THD stretch (dBc)                    ≤ -54        -59.7                                   extracted core
 Sample error (% of full scale)       ≤ 1          0.11      0.23      0.23      0.12      extracted core
-Offset sigma, 30 samples (uA)        ≤ 1.5        1.26                                    extracted core
+Offset sigma, 30 samples (uA)        ≤ 1.5        1.12                                    extracted core
+Offset sigma, design row (uA)        ≤ 1.0        1.12                                    extracted core
 Noise, 0.1 to 10 MHz (uA rms)        ≤ 0.15                           0.056               extracted core
 Sampled noise, design row (uA rms)   ≤ 0.15                           0.086               extracted core
-Ripple error, 10 mV at 1 MHz (uA)    ≤ 0.4        0.016     0.051     0.029     0.006     extracted core
-Ripple stretch (uA)                  ≤ 0.13       0.016     0.051     0.029     0.006     extracted core
-Wake-up (ns)                         ≤ 1000       559       559       559       559       extracted core
-Wake-up, iref late, design row (ns)  ≤ 1000       559       559       559       559       extracted core
-Settling margin, design row (ns)     ≥ 50         72.8      60.2      -27.0     76.4      extracted core
-Same, iref late, design row (ns)     ≥ 50         54.4      60.5      -31.7     77.5      extracted core
-Power-down current of vdd (uA)       ≤ 0.5                                      0.048     extracted core
-Active power (mW)                    ≤ 5          3.48                                    extracted core
-Input loop margin (deg)              ≥ 45         65.3      68.9      71.1      63.4      extracted core
-Replica loop margin (deg)            ≥ 45         76.4      77.4      77.4      75.8      extracted core
-TIA loop margin (deg)                ≥ 45         62.9      56.6      70.3      62.8      extracted core
-Common-mode loop margin (deg)        ≥ 45         70.5      59.4      70.2      80.2      extracted core
-Common-mode current into a TIA (uA)  ≤ 4          1.77      0.86      1.33      3.16      extracted core
-Saturation margin, least (mV)        ≥ 0          51.2      51.9      14.7      15.8      extracted core
-Model THD (dBc)                      ≤ -46        -60.2                                   model
-Model against transistors (dB)       ≤ 3          0.84                                    model
+Ripple error, 10 mV at 1 MHz (uA)    ≤ 0.4        0.009     0.036     0.023     0.003     extracted core
+Ripple stretch (uA)                  ≤ 0.13       0.009     0.036     0.023     0.003     extracted core
+Wake-up (ns)                         ≤ 1000       459       459       459       459       extracted core
+Wake-up, iref late, design row (ns)  ≤ 1000       459       459       459       459       extracted core
+Settling margin, design row (ns)     ≥ 50         116.6     116.5     95.8      106.7     extracted core
+Same, iref late, design row (ns)     ≥ 50         118.4     117.9     97.8      108.1     extracted core
+Input excursion in power-down (mV)   ≤ 100        9.9       12.7      14.0      7.7       extracted core
+Same, iref off, design row (mV)      ≤ 100        9.9       12.7      14.0      7.7       extracted core
+Input excursion at wake-up (mV)      ≤ 100        28.1      23.8      20.3      28.8      extracted core
+Same, iref late, design row (mV)     ≤ 100        28.1      23.8      20.3      28.8      extracted core
+Power-down current of vdd (uA)       ≤ 0.5                                      0.239     extracted core
+Active power (mW)                    ≤ 5          3.47                                    extracted core
+Input loop margin (deg)              ≥ 45         65.2      68.7      70.9      63.5      extracted core
+Replica loop margin (deg)            ≥ 45         76.1      77.0      77.0      75.8      extracted core
+TIA loop margin (deg)                ≥ 45         63.0      57.0      70.5      62.8      extracted core
+Common-mode loop margin (deg)        ≥ 45         74.8      65.2      74.3      83.0      extracted core
+Common-mode current into a TIA (uA)  ≤ 4          2.12      1.22      1.66      3.39      extracted core
+Saturation margin, least (mV)        ≥ 0          78.2      22.1      15.4      15.5      extracted core
+Model THD (dBc)                      ≤ -46        -59.9                                   model
+Model against transistors (dB)       ≤ 3          0.86                                    model
 Sequencer testbench failures         ≤ 0          0                                       RTL in Icarus
 Unknown outputs after reset          ≤ 0          0                                       RTL in Icarus
 Route violations                     ≤ 0          0                                       routed block
 Setup slack, worst corner (ns)       ≥ 0          23.27                                   routed block
-Hold slack, worst corner (ns)        ≥ 0          0.118                                   routed block
+Hold slack, worst corner (ns)        ≥ 0          0.134                                   routed block
 ===================================  ===========  ========  ========  ========  ========  ==============
 
 With vdd at 1.32 V and dvdd at 1.08 V (ff_hot_low_logic) the THD is
--59.4 dBc and the power-down current 0.047 uA, against 0.048 uA at ff_hot.
-The loop margins, the wake-up, the common-mode current and the saturation
-margin there equal their ff_hot figures, and the settling margin is 76.3 ns.
+-59.6 dBc and the power-down current 0.238 uA, against 0.239 uA at ff_hot.
+The loop margins, the common-mode current and the saturation margin there
+equal their ff_hot figures, and the settling margin is 106.5 ns (107.9 ns
+with the reference late).
 
 The sampled-noise row folds the full-band track noise of the hold nodes into
 the band and takes kT/C at the best-case capacitor corner, so it errs high.
@@ -147,12 +153,11 @@ record at tt, both computed by the same FFT code. The sequencer's setup and
 hold slack are the worse of the flow's slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) library corners, each with a 5 % derate.
 
-The settling margin misses at ss_hot, where the output settles after
-sample_en (section 5), and is open. The saturation margin misses at two
-crossings outside the sign-off corners, ff with the worst-case resistor
-(-32.9 mV, M3r) and ss with the best-case resistor (-20.7 mV, M4), where
-every other row holds. This case is open too. The crossing and 30-sample
-records are in the corner record.
+Every row of the specification is met at every corner. The design row
+that asks for an offset sigma of 1.0 uA, so that 30 samples show the 1.5 uA
+limit with confidence, misses at 1.12 uA and stands open (design note 29).
+The crossings of the specification's ranges and the 30-sample records are
+in the corner record.
 
 5. Wake-up sequence
 ===================
@@ -185,17 +190,17 @@ reference on and with it off until enable (iref late).
 Corner               Settled (ns)    Margin (ns)   Settled, iref   Margin, iref
                                                    late (ns)       late (ns)
 ===================  ==============  ============  ==============  ============
-tt                   437.5           72.8          455.9           54.4
-ss_cold              450.1           60.2          449.8           60.5
-ss_hot               537.3           -27.0         542.0           -31.7
-ff_hot               433.9           76.4          432.8           77.5
-ff_hot_low_logic     434.0           76.3          432.9           77.4
+tt                   293.7           116.6         291.9           118.4
+ss_cold              293.8           116.5         292.4           117.9
+ss_hot               314.5           95.8          312.5           97.8
+ff_hot               303.6           106.7         302.2           108.1
+ff_hot_low_logic     303.8           106.5         302.4           107.9
 ===================  ==============  ============  ==============  ============
 
-At ss_hot the output settles after sample_en, because both TIA outputs sit
-near vdd until the trim line of the common-mode loop has slewed down. The
-first held sample is within 1 % all the same, but the design rows that ask
-for one clock cycle of margin miss there and are open.
+The margin holds more than one clock cycle at every corner. With the
+full-scale input of +40 uA in place of the testbench's +20 uA the margin
+reads 70.7 ns or more over the five corners with the reference on and late
+(design note 26), which sets the minimum wait of six cycles.
 
 When enable falls, bias_en, sample_en and ready fall with it at once, with
 the clock running or stopped. The clock gate closes after the state has
@@ -215,11 +220,12 @@ drawn by the driver of clk outside the block, so it is listed apart.
 ======================================  ===========  ==========================================
 Current                                 Value        Run
 ======================================  ===========  ==========================================
-vdd, ff_hot                             VDDPD        powerdown testbench, CI run, extracted core
-dvdd of the routed sequencer            0.303 uA     flow power report, fast library corner
-of which the clock gate's CLK pin       0.278 uA     flow power report
-of which leakage                        0.025 uA     flow power report
-clk net charge, outside the block       0.224 uA     flow power report
+vdd, ff_hot                             0.239 uA     powerdown testbench, CI run, extracted core
+dvdd of the routed sequencer            0.305 uA     flow power report, fast library corner
+of which the clock gate's CLK pin       0.276 uA     flow power report
+of which other switching                0.002 uA     flow power report
+of which leakage                        0.026 uA     flow power report
+clk net charge, outside the block       0.27 uA      flow power report
 ======================================  ===========  ==========================================
 
 The dvdd current is the routed sequencer's total power at 1.32 V and -40 C
@@ -240,7 +246,7 @@ Block                           Size                    Area
 sampled_mirror, drawn core      74.7 x 99.5 um          7425 um2
 wakeup_sequencer, die           96.0 x 98.28 um         9435 um2
 wakeup_sequencer, core          60.48 x 60.48 um        3658 um2
-wakeup_sequencer, cells         76 cells, 11 flops      1194 um2
+wakeup_sequencer, cells         82 cells, 11 flops      1256 um2
 ==============================  ======================  ===============
 
 The sequencer's core is set by the platform's power grid, which needs a core
@@ -273,26 +279,31 @@ dynamics            AC at -40, 0 and +40 uA, track and hold     gate capacitance
 pedestal            wake-up, then five held levels              pedestal, clock driver delay, bias start-up
 ==================  ==========================================  ===========================================
 
-At tt the model gives -60.24 dBc against -61.09 dBc from the transistors on
-the same 64-point record, an error of 0.84 dB (section 4). The records
+At tt the model gives -59.91 dBc against -60.77 dBc from the transistors
+on the same 64-point record, an error of 0.86 dB (section 4). The records
 below were run on the model only, with the tt parameters, by
 ``make model-records`` (records/model_records.csv).
 
 ========================================  ====================  ===================
 Record                                    THD                   SFDR
 ========================================  ====================  ===================
-40 uA, 0.31 to 9.69 MHz, 64 points        -71.4 to -53.7 dBc    53.7 dB at worst
-2.1875 MHz, 5 to 45 uA, 64 points         -89.5 to -58.1 dBc    58.1 dB at 45 uA
-40 uA, 2.1924 MHz, 4096 points            -60.25 dBc            60.25 dB
+40 uA, 0.31 to 9.69 MHz, 64 points        -70.2 to -53.2 dBc    53.2 dB at worst
+2.1875 MHz, 5 to 45 uA, 64 points         -89.5 to -57.7 dBc    57.7 dB at 45 uA
+40 uA, 2.1924 MHz, 4096 points            -59.88 dBc            59.88 dB
 ========================================  ====================  ===================
 
-Every record meets the specification's THD limit of -46 dBc.
+Every record meets the specification's THD limit of -46 dBc. The records
+were run on commit 5f316f0, whose model parameters are those of the circuit
+today. At 9.6875 MHz the transistors read -53.27 dBc on the same record,
+0.10 dB from the model.
 
 9. Curves
 =========
 
 The spectrum of the held output at tt is shown below, from ``make plots``
-on the extracted core without mismatch (THD -61.1 dBc).
+on commit 5f316f0 with the extracted core and without mismatch (THD
+-60.8 dBc). The timer pull-downs added after it act only once sample_en is
+up, when the timers have run out.
 
 .. image:: spectrum_tt.png
 
@@ -302,9 +313,10 @@ from records/model_records.csv.
 .. image:: thd_model_tt.png
 
 The wake-up at tt with a DC input of 20 uA is shown below, from
-``make plots``. The output follows the bias as it settles, with an
-overshoot near 500 ns, and stays within 1 % of full scale from 659 ns, ahead
-of ready at 710 ns.
+``make plots`` on the same commit. The output overshoots as the input loop
+takes over near 330 ns and stays within 1 % of full scale of its final
+value from 394 ns, 116.6 ns ahead of sample_en at 510 ns and ready at
+610 ns.
 
 .. image:: wakeup_tt.png
 

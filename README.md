@@ -96,10 +96,10 @@ sg13g2_stdcell (flow/README.rst).
 
 In power-down, with enable low and clk running at 20 MHz, the routed
 sequencer draws 0.30 uA from dvdd at the fast library corner (1.32 V,
--40 C), of which 0.025 uA is leakage (sequencer_flow testbench in the CI
+-40 C), of which 0.026 uA is leakage (sequencer_flow testbench in the CI
 run of section 2). The figure is the flow's power report with the activity
 of a gate-level run, so the clock gate holds the
-sequencer under 1 uA. The clk net's own charge, 0.22 uA, is drawn by the
+sequencer under 1 uA. The clk net's own charge, 0.27 uA, is drawn by the
 driver of clk outside the macro.
 
 ### 1.3 Real-number model
@@ -118,7 +118,7 @@ The datasheet (doc/datasheet.rst) gives every row at every corner, the
 wake-up timing, the area and the main curves. The short table below gives
 the specification's rows and the model and sequencer rows, from
 `signoff run` on both configurations within `.ci/run` on a clean clone of
-commit 5f6bcb8 (signoff 1.6c, 2026-12-25). Transistor figures come from
+commit 307c0ee (signoff 1.6c, 2026-12-25). Transistor figures come from
 ngspice with the sampled mirror from its extracted layout (capacitance
 only) and every other block as a schematic. Rows with mismatch run 5
 fixed-seed samples a corner (offset: 30 at tt), and the worst sample is
@@ -126,19 +126,21 @@ given. Noise is an ngspice estimate.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| THD, 2.1875 MHz full scale | ≤ -46 dBc | -54.1 dBc | ss_hot | extracted core |
-| THD stretch | ≤ -54 dBc | -59.9 dBc | tt | extracted core |
-| Offset sigma, 30 samples | ≤ 1.5 µA | 1.26 µA | tt | extracted core |
+| THD, 2.1875 MHz full scale | ≤ -46 dBc | -53.8 dBc | ss_hot | extracted core |
+| THD stretch | ≤ -54 dBc | -59.7 dBc | tt | extracted core |
+| Offset sigma, 30 samples | ≤ 1.5 µA | 1.12 µA | tt | extracted core |
 | Noise, 0.1 to 10 MHz | ≤ 0.15 µA | 0.056 µA | ss_hot | extracted core |
-| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.051 µA | ss_cold | extracted core |
-| Wake-up | ≤ 1000 ns | 559 ns | every corner | extracted core |
-| Wake-up settling margin, design row | ≥ 50 ns | -27.0 ns | ss_hot | extracted core |
-| Power-down current of vdd | ≤ 0.5 µA | 0.048 µA | ff_hot | extracted core |
-| Active power | ≤ 5 mW | 3.48 mW | tt | extracted core |
-| Model THD | ≤ -46 dBc | -60.2 dBc | tt | model |
-| Model against transistors | ≤ 3 dB | 0.84 dB | tt | model |
+| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.036 µA | ss_cold | extracted core |
+| Wake-up | ≤ 1000 ns | 458.75 ns | every corner | extracted core |
+| Wake-up settling margin, design row | ≥ 50 ns | 95.8 ns | ss_hot | extracted core |
+| Power-down current of vdd | ≤ 0.5 µA | 0.239 µA | ff_hot | extracted core |
+| Input excursion in power-down, design row | ≤ 100 mV | 14.0 mV | ss_hot | extracted core |
+| Saturation margin, design row | ≥ 0 mV | 15.4 mV | ss_hot | extracted core |
+| Active power | ≤ 5 mW | 3.47 mW | tt | extracted core |
+| Model THD | ≤ -46 dBc | -59.9 dBc | tt | model |
+| Model against transistors | ≤ 3 dB | 0.86 dB | tt | model |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
-| Route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 23.27 ns, 0.118 ns | slow and fast | routed block |
+| Route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 23.27 ns, 0.134 ns | slow and fast | routed block |
 
 Both configurations end as follows. sampled_mirror ends SIGNOFF PASS, with
 zero DRC errors, an LVS match, its THD row at every corner on the extracted
@@ -146,28 +148,28 @@ core, and the planted layout fault (one M2 unit on the memory gate) caught
 by LVS. nitcurrentsampler ends SIGNOFF OPEN, which is not a sign-off. Every
 row of the specification is met there, and the three planted faults are
 caught: C1 drawn with a decimal slip fails the input loop margin, M3r on
-the wrong bias fails the model's THD row, and a minimum wait one short fails
-the sequencer testbench. The two design rows that hold the wake-up's
-settling margin at 50 ns miss at ss_hot, and stand in signoff/pending.
+the wrong bias fails the wake-up row, and a minimum wait one short fails the
+sequencer testbench. The design row that asks for an offset sigma of 1.0 uA,
+so that 30 samples show the 1.5 uA limit with confidence, misses at 1.12 uA
+and stands in signoff/pending with its best figure.
 
 The wakeup testbench prints, beside the wake-up figure, the time at which
 the output settles within 1 % of full scale of its final value and its
-margin to the rise of sample_en. The margin is 54 ns or more at every corner
-but ss_hot, where the output settles 27 ns after sample_en (32 ns with the
-reference off until enable), because the common-mode loop's trim line is
-still slewing (doc/design_notes.rst, section 25). The held output is within
-1 % by the first held sample even there, so the wake-up row holds.
+margin to the rise of sample_en: 95.8 ns or more at every corner, 97.8 ns
+or more with the reference off until enable. The minimum wait of six
+cycles is set by the full-scale input of +40 uA, where the margin reads
+70.7 ns or more (doc/design_notes.rst, section 26).
 
-The initial operating point of the transient testbenches converges at some
-corners only through ngspice's transient fallback, which signoff notes. The
-sequencer is reset by rst_n after it, and no small-signal testbench needs
-the fallback.
+The initial operating point of the testbenches that start asleep (thd,
+offset, ripple, wakeup, pd_excursion) converges at some corners only
+through ngspice's transient fallback, which signoff notes. The sequencer is
+reset by rst_n after it. The small-signal testbenches, which start awake,
+converge by gmin stepping (doc/design_notes.rst, section 32).
 
-The saturation margin misses at the two crossings that set the resistor
-corner against the transistor corner (-32.9 mV and -20.7 mV), outside the
-sign-off corners (doc/corners.rst). That case, the settling margin and the
-specification's own measurement of LU.b and the wide-metal spacing rules
-stand in signoff/pending, and CI prints that list.
+The saturation margin holds at every crossing of the specification's ranges
+(doc/corners.rst). The specification's own measurement of LU.b and the
+wide-metal spacing rules and the offset design row stand in signoff/pending,
+and CI prints that list.
 
 ## 3. Tools
 
@@ -207,10 +209,12 @@ make test
 `.ci/run` installs the packages, builds the sequencer and the layout, and
 runs `make test`. The whole run must stay at or under 100 CPU-minutes (user
 and system), because a project machine may have only 2 cores and a CI run
-over 120 minutes does not land. On a clean clone of 5f6bcb8 with an empty
-HOME it took 61.4 CPU-minutes and 9.6 minutes wall (575 s) on 8 cores, as
-measured by `time`. The per-testbench share is in doc/corners.rst,
-section 5.
+over 120 minutes does not land. On a clean clone of 307c0ee with an empty
+HOME it took 90.7 CPU-minutes (5387 s user, 55 s system) and 14.7 minutes
+wall (880 s) on 8 cores, as measured by `time`. By the times of its run
+folders, the transient testbenches that run with mismatch take most of it:
+thd 25 runs of about 65 s and ripple 20 runs of about 37 s. An older
+per-testbench share is in doc/corners.rst, section 5.
 
 The targets below write records outside CI.
 
