@@ -63,7 +63,8 @@ xcdl   dly   vss     cap_cmim w=36.5u l=36.5u
 * timers have long run out (165 ns at ss_hot). A pull-down on each timer node
 * then holds it at vss whatever vbn does, against ripple coupled onto it, and
 * in every Newton iterate of an awake operating point, where the vbn sink
-* alone left the node floating while vbn was low. Off in power-down.
+* alone left the node floating while vbn was low. Off in power-down. The
+* least device serves, since only the 10 uA sink pulls against it.
 xdlh   dly   sample_en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * boost_b = nand(dly, enable)

@@ -28,8 +28,6 @@ itransducer inn inp dc 0 ac 1
 * free nodes move by G^-1 (I_probe - K I_in), and every other node by its
 * tied response plus its response to those moves.
 .include ../hold_tie.spice
-iprobe_p 0 xdut.xcore.hold_p dc 0 ac 0
-iprobe_n 0 xdut.xcore.hold_n dc 0 ac 0
 
 .option method=gear reltol=1e-4
 
@@ -92,8 +90,6 @@ foreach state 1 0
     end
 
     * input current to the gate and hold nodes
-    alter iprobe_p acmag=0
-    alter iprobe_n acmag=0
     alter itransducer acmag=1
     ac dec 1 10k 10meg
     set input_plot = $curplot
