@@ -95,7 +95,7 @@ at ff. ff_hot_low_logic is ff_hot with dvdd at 1.08 V.
 
 The table gives every row of the specification and the rows that the design
 adds, at each corner where the row is run. All figures come from one run of
-``.ci/run`` on a clean clone of commit 307c0ee (2026-12-25), which runs
+``.ci/run`` on a clean clone of commit 16096f8 (2026-12-25), which runs
 ``signoff run`` on both configurations in signoff/. Transistor figures are
 ngspice runs with the sampled mirror from its extracted layout (capacitance
 only) and every other block as a schematic (source "extracted core"). Rows

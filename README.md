@@ -118,7 +118,8 @@ The datasheet (doc/datasheet.rst) gives every row at every corner, the
 wake-up timing, the area and the main curves. The short table below gives
 the specification's rows and the model and sequencer rows, from
 `signoff run` on both configurations within `.ci/run` on a clean clone of
-commit 307c0ee (signoff 1.6c, 2026-12-25). Transistor figures come from
+commit 16096f8 (signoff 1.6c, 2026-12-25); a clean run of 307c0ee, before a
+comment and the removal of two unused probe sources, gave the same figures. Transistor figures come from
 ngspice with the sampled mirror from its extracted layout (capacitance
 only) and every other block as a schematic. Rows with mismatch run 5
 fixed-seed samples a corner (offset: 30 at tt), and the worst sample is
@@ -209,12 +210,13 @@ make test
 `.ci/run` installs the packages, builds the sequencer and the layout, and
 runs `make test`. The whole run must stay at or under 100 CPU-minutes (user
 and system), because a project machine may have only 2 cores and a CI run
-over 120 minutes does not land. On a clean clone of 307c0ee with an empty
-HOME it took 90.7 CPU-minutes (5387 s user, 55 s system) and 14.7 minutes
-wall (880 s) on 8 cores, as measured by `time`. By the times of its run
-folders, the transient testbenches that run with mismatch take most of it:
-thd 25 runs of about 65 s and ripple 20 runs of about 37 s. An older
-per-testbench share is in doc/corners.rst, section 5.
+over 120 minutes does not land. On a clean clone of 16096f8 with an empty
+HOME it took 87.0 CPU-minutes (5164 s user, 53 s system) and 13.9 minutes
+wall (835 s) on 8 cores, as measured by `time` (90.7 CPU-minutes for
+307c0ee). By the times of the run folders of 307c0ee, the transient
+testbenches that run with mismatch take most of it: thd 25 runs of about
+65 s and ripple 20 runs of about 37 s. An older per-testbench share is in
+doc/corners.rst, section 5.
 
 The targets below write records outside CI.
 
