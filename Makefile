@@ -59,12 +59,16 @@ sequencer-flow:
 	PYTHON=$(PYTHON) bash flow/run.sh
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn leaves
 # ----------------------------------------------------------------------------
-# The target shares its name with the folder, so it is phony and rebuilds the
-# GDS on every call.
+# The target shares its name with the folder, so it is phony and rebuilds
+# every GDS on every call. A leaf is drawn once its script is in layout/.
+DRAWN := $(basename $(notdir $(filter-out layout/draw.py layout/plot_layout.py,$(wildcard layout/*.py))))
+
 layout:
-	$${PYTHON_EXE:-/opt/eda/bin/python} layout/sampled_mirror.py build/gds/sampled_mirror.gds
+	for cell in $(DRAWN); do \
+	  $${PYTHON_EXE:-/opt/eda/bin/python} layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # gm/ID tables

@@ -2,17 +2,14 @@
 # sampled_mirror.py  layout of the drawn sampled mirror core
 # ============================================================================
 
-import os
 import sys
 
 import klayout.db as db
 
-KIT_PYTHON = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                          "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path[:0] = [KIT_PYTHON,
-                os.path.join(KIT_PYTHON, "pycell4klayout-api", "source", "python")]
-
-import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+from draw import (BAR_GAP, BAR_HEIGHT, CONTACT, GATE_WIDTH, MIM_ENCLOSURE,
+                  MN_HUGE_SPACE, MN_WIDE_SPACE, TGO_X, TGO_Y, TIE_HEIGHT,
+                  TIE_REACH, TRACK_WIDTH, VIA_PAD, Device, Drawing, centre_of,
+                  um, write)
 
 CELL = "sampled_mirror"
 
@@ -34,37 +31,22 @@ HOLD_CAP = 26.0         # cap_cmim side, um
 # ----------------------------------------------------------------------------
 # Rules kept by construction
 # ----------------------------------------------------------------------------
-# Every device row has a substrate tie along its outer edge, so no N+ area
-# lies farther from a tie than one finger width plus the tie gap.
-TIE_REACH     = 20.0    # LU.b
-M1_WIDE_SPACE = 0.22    # M1.e, Metal1 over 0.3 wide
-MN_WIDE_SPACE = 0.24    # Mn.e, Metal2 to Metal5 over 0.39 wide
-MN_HUGE_SPACE = 0.60    # Mn.f, Metal5 plates over 10 wide and long
-MIM_ENCLOSURE = 0.60    # MIM.c, Metal5 around the MIM
+# LU.b, M1.e, Mn.e, Mn.f and MIM.c are named in draw.py. Every device row
+# here has a substrate tie along its outer edge.
 
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-GRID           = 0.005
-CONTACT        = 0.16
-VIA_PAD        = 0.70   # 2 x 2 via_stack pad
-TRACK_WIDTH    = 0.50   # Metal2 and Metal3 lines
 TRACK_PITCH    = 1.25   # eight lines over a 10 um finger
 TRACK_MARGIN   = 0.65   # first line from the Activ edge
-GATE_WIDTH     = 0.29   # narrow gate lines and stubs
 GATE_PITCH     = 0.80
 GATE_OFFSET    = 1.20   # first gate line above the lower row
 FOOTER_PITCH   = 2.00
 SPINE_PITCH    = VIA_PAD + 2 * MN_WIDE_SPACE
 SPINE_START    = 1.50   # widest row to the first spine
 UNIT_GAP       = 0.80   # between memory islands
-TIE_HEIGHT     = 1.00   # ptap1 and ntap1, ntap1 also for NBL.a
 TIE_GAP        = 1.00   # thin-oxide row to its tie
 HV_TIE_GAP     = 1.20   # thick-oxide row to its tie
-TGO_X          = 0.27   # ThickGateOx beyond Activ, as the PCell draws it
-TGO_Y          = 0.52
-BAR_HEIGHT     = 0.40
-BAR_GAP        = M1_WIDE_SPACE + CONTACT / 2 - BAR_HEIGHT / 2
 FOOTER_CHANNEL = 2.00
 REPLICA_GAP    = 1.50   # memory tie to the replica row
 PMOS_GAP       = 2.00   # between the two replicas at the axis
@@ -105,31 +87,9 @@ MEMORY_CHANNEL = 2 * GATE_OFFSET + (len(GATE_TRACKS) - 1) * GATE_PITCH
 # with enable, static in operation, between the gate and hold spines
 SPINES = ("src2", "src1", "c", "drain", "gate", "enable", "hold")
 
-# ----------------------------------------------------------------------------
-# Layers
-# ----------------------------------------------------------------------------
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 6)
-
-
-def um(value):
-    return f"{snap(value):g}u"
-
 
 def finger_width(role):
     return DEVICES[role][1] / DEVICES[role][3]
-
-
-def centre_of(gate):
-    return (gate[0] + gate[1]) / 2
 
 
 def side_of(net):
@@ -151,99 +111,19 @@ def other_side(net):
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class Device:
-    """Activ box, strip centres and gates of a PCell placed at x, y."""
-
-    def __init__(self, cell, x, y):
-        def boxes(layer):
-            index = cell.layout().find_layer(*LAYERS[layer])
-            return sorted({(s.dbox.left, s.dbox.right, s.dbox.bottom, s.dbox.top)
-                           for s in cell.shapes(index).each() if s.is_box()})
-
-        activ = max(boxes("Activ"), key=lambda b: (b[1] - b[0]) * (b[3] - b[2]))
-        self.left, self.right = x + activ[0], x + activ[1]
-        self.bottom, self.top = y + activ[2], y + activ[3]
-        self.strips = sorted({round(x + (b[0] + b[1]) / 2, 4) for b in boxes("Metal1")})
-        self.gates = sorted({(round(x + b[0], 4), round(x + b[1], 4))
-                             for b in boxes("GatPoly")})
-
-
-class Drawing:
-    """Shapes given in side p coordinates. Sign -1 draws the mirror image."""
-
-    def __init__(self, layout, top, sign=1, cache=None):
-        self.layout = layout
-        self.top = top
-        self.sign = sign
-        self.cache = {} if cache is None else cache
-
-    def mirrored(self):
-        return Drawing(self.layout, self.top, -self.sign, self.cache)
-
-    def box(self, layer, x1, y1, x2, y2):
-        xa, xb = sorted((self.sign * x1, self.sign * x2))
-        ya, yb = sorted((y1, y2))
-        self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(
-            db.DBox(snap(xa), snap(ya), snap(xb), snap(yb)))
-
-    def hline(self, layer, x1, x2, y, width=TRACK_WIDTH):
-        self.box(layer, x1, y - width / 2, x2, y + width / 2)
-
-    def vline(self, layer, x, y1, y2, width=TRACK_WIDTH):
-        self.box(layer, x - width / 2, y1, x + width / 2, y2)
-
-    def label(self, layer, text, x, y):
-        self.top.shapes(self.layout.layer(*LABELS[layer])).insert(
-            db.DText(text, db.DTrans(db.DVector(snap(self.sign * x), snap(y)))))
-
-    def pcell(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            self.cache[key] = self.layout.create_cell(name, "SG13_dev", params)
-        return self.cache[key]
-
-    def place(self, cell, x, y):
-        if self.sign > 0:
-            trans = db.DTrans(db.DVector(snap(x), snap(y)))
-        else:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(snap(-x), snap(y)))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+class CoreDrawing(Drawing):
+    """Drawing with the devices of the table above by role."""
 
     def role_cell(self, role, fingers=None):
         kind, _, length, count = DEVICES[role]
         fingers = fingers or count
-        return self.pcell(kind, {"w": um(finger_width(role) * fingers),
-                                 "l": um(length), "ng": str(fingers)})
+        return self.mos(kind, finger_width(role) * fingers, length, fingers)
 
     def width(self, role, fingers=None):
         return Device(self.role_cell(role, fingers), 0, 0).right
 
     def device(self, role, x, y, fingers=None):
-        cell = self.role_cell(role, fingers)
-        self.place(cell, x, y)
-        return Device(cell, x, y)
-
-    def via(self, bottom, top, x, y, columns=1, rows=1):
-        cell = self.pcell("via_stack", {"b_layer": bottom, "t_layer": top,
-                                        "vn_columns": columns, "vn_rows": rows,
-                                        "vt1_columns": columns, "vt1_rows": rows})
-        self.top.insert(db.DCellInstArray(
-            cell.cell_index(), db.DTrans(db.DVector(snap(self.sign * x), snap(y)))))
-
-    def strip_via(self, x, y):
-        self.via("Metal1", "Metal2", x, y, 1, 2)
-
-    def tie(self, kind, x1, y1, x2, y2):
-        cell = self.pcell(kind, {"w": um(abs(x2 - x1)), "l": um(y2 - y1)})
-        left = min(self.sign * x1, self.sign * x2)
-        self.top.insert(db.DCellInstArray(
-            cell.cell_index(), db.DTrans(db.DVector(snap(left), snap(y1)))))
-
-    def gate_bar(self, device, gates, above):
-        """Poly bar joining gates beyond one Activ edge, returns its centre."""
-        y = device.top + BAR_GAP if above else device.bottom - BAR_GAP - BAR_HEIGHT
-        self.box("GatPoly", gates[0][0], y, gates[-1][1], y + BAR_HEIGHT)
-        return y + BAR_HEIGHT / 2
+        return self.put(self.role_cell(role, fingers), x, y)
 
     def tie_strip(self, strip, edge, toward):
         """Metal1 from a strip end across the thick-oxide tie gap."""
@@ -578,7 +458,7 @@ def build(path):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(CELL)
-    centre = Drawing(layout, top)
+    centre = CoreDrawing(layout, top)
     sides = (centre, centre.mirrored())
 
     for role in DEVICES:
@@ -618,11 +498,10 @@ def build(path):
         spines.label(name, -1, name + "_p")
         spines.label(name, 1, name + "_n")
     spines.label("enable", -1, "enable")
-    layout.write(path)
+    write(layout, path)
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: sampled_mirror.py OUTPUT.gds")
-    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
     build(sys.argv[1])
