@@ -5,11 +5,12 @@
 PYTHON         ?= python3
 SIGNOFF        ?= signoff
 CONFIG         := signoff/nitcurrentsampler.toml
-CORE_CONFIG    := signoff/sampled_mirror.toml
+DRAWN          := sampled_mirror mirror_output
+LEAF_CONFIGS   := $(foreach cell,$(DRAWN),signoff/$(cell).toml)
 SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp
 
-.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout \
+.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout extracted \
         sequencer-bench sequencer-flow model-records model-typical plots
 
 all: cosim
@@ -62,12 +63,17 @@ sequencer-flow:
 # Drawn leaves
 # ----------------------------------------------------------------------------
 # The target shares its name with the folder, so it is phony and rebuilds
-# every GDS on every call. A leaf is drawn once its script is in layout/.
-DRAWN := $(basename $(notdir $(filter-out layout/draw.py layout/plot_layout.py,$(wildcard layout/*.py))))
-
+# every GDS on every call.
 layout:
 	for cell in $(DRAWN); do \
 	  $${PYTHON_EXE:-/opt/eda/bin/python} layout/$$cell.py build/gds/$$cell.gds || exit 1; \
+	done
+
+# Every simulation reads the drawn leaves from build/merged/, Magic's
+# extraction with the parallel fingers of each device merged.
+extracted: layout
+	for cell in $(DRAWN); do \
+	  $${PYTHON_EXE:-/opt/eda/bin/python} extraction/extract.py $$cell || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------
@@ -82,7 +88,7 @@ sizing:
 # ----------------------------------------------------------------------------
 # model-typical runs the model testbench at tt and keeps its parameter set
 # as the model's defaults, which the sequencer testbench and the records use.
-model-typical: cosim layout
+model-typical: cosim extracted
 	rm -rf build/model_typical
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model_typical
 	cp build/model_typical/spec/model/tt/model/nitcurrentsampler_model_tt.svh rtl/
@@ -91,13 +97,13 @@ model-typical: cosim layout
 # bin 31 of 64 (9.6875 MHz) at tt without mismatch, whose row stands beside
 # the model's row at that frequency. The transistor run takes about 75 s of
 # CPU, the model's records about 12 CPU-minutes on two workers.
-model-records: cosim layout
+model-records: cosim extracted
 	rm -rf build/model_nyquist
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0 --at tone_bin=31 --out build/model_nyquist
 	$(PYTHON) -m measurement.model_records build/model_records records/model_records.csv build/model_nyquist
 
 # Datasheet curves from a thd and a wakeup run at tt and the model records.
-plots: cosim layout
+plots: cosim extracted
 	rm -rf build/plots
 	$(SIGNOFF) sim $(CONFIG) thd wakeup --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots records/model_records.csv doc
@@ -105,15 +111,15 @@ plots: cosim layout
 # ----------------------------------------------------------------------------
 # Main job and tests
 # ----------------------------------------------------------------------------
-thd: cosim layout
+thd: cosim extracted
 	$(SIGNOFF) sim $(CONFIG) thd --corner tt --samples 0
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim extracted
 	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE_CONFIG)
+	for config in $(LEAF_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 test: pytest signoff
 
@@ -122,10 +128,10 @@ test: pytest signoff
 # ----------------------------------------------------------------------------
 # Ripple at tt on a copy whose side p M5 is 2% wider, to show that the ripple
 # figure moves with a mismatch between the sides.
-ripple-asymmetry: cosim layout
+ripple-asymmetry: cosim extracted
 	rm -rf build/asymmetry && mkdir -p build/asymmetry
 	git archive HEAD | tar -x -C build/asymmetry
-	mkdir -p build/asymmetry/build && cp -r build/gds build/asymmetry/build/
+	mkdir -p build/asymmetry/build && cp -r build/gds build/merged build/asymmetry/build/
 	cd build/asymmetry && patch -p1 < ../../tests/cases/m5_asymmetry.patch
 	cd build/asymmetry && $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples 0 \
 	  | tee ../ripple_asymmetry.log
@@ -136,14 +142,14 @@ ripple-asymmetry: cosim layout
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_cold_high,ss_hot_fast_passives,ff_hot_slow_passives
 CROSSING_BENCHES := headroom input_loop replica_loop tia_loop cm_loop offset wakeup powerdown pd_excursion noise ripple thd
 
-crossings: cosim layout
+crossings: cosim extracted
 	mkdir -p build
 	$(SIGNOFF) sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log
 
 # 30 fixed-seed mismatch samples of the matching-sensitive rows at the slow
 # cold and fast hot corners.
-mismatch: cosim layout
+mismatch: cosim extracted
 	mkdir -p build
 	$(SIGNOFF) sim signoff/nitcurrentsampler.toml thd ripple offset --corner ss_cold,ff_hot \
 	  --samples 30 --out build/mismatch | tee build/mismatch.log

@@ -7,6 +7,7 @@
 * power-down testbenches close them through probes and ammeters.
 
 .include blocks.spice
+.include ../spice/nitcurrentsampler.spice
 
 .subckt open_top inp inn outp outn vref iref clk bias_en sample_en vss
 + stage_gate_p mirror_gate_p stage_gate_n mirror_gate_n
@@ -27,5 +28,8 @@ xout   c_p c_n mirror_sum_p mirror_sum_n x_in_p x_in_n trim_in vbn bias_en enabl
 +      vdd_mirror vss mirror_output
 
 xtia   tia_sum_p outn fb_outn tia_sum_n outp fb_outp vref vtail vout bias_en vdd_tia vss tia
+
+xwire  inp inn stage_gate_p stage_gate_n c_p c_n x_in_p x_in_n mirror_sum_p mirror_sum_n
++      enable vss leaf_wiring
 
 .ends open_top

@@ -49,17 +49,4 @@ xtrn   out_n trim vdd vdd sg13_lv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.
 xcxn   vdd x_in_n cap_cmim w=20u l=20u
 xpuxn  x_in_n enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-* The drawn core brings its own extracted wiring. These cover the runs from
-* the core to this leaf and the summing nodes.
-cwcp   c_p    vss 20f
-cwcn   c_n    vss 20f
-cwxp   x_in_p vss 20f
-cwxn   x_in_n vss 20f
-cwop   out_p  vss 30f
-cwon   out_n  vss 30f
-cwen   enable vss 20f
-
 .ends mirror_output
