@@ -16,7 +16,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from extraction.merge_fingers import NetlistError, merge, schematic_ports, with_ports  # noqa: E402
+from extraction.merge_fingers import (NetlistError, merge, schematic_ports,  # noqa: E402
+                                      tie_floating, with_ports)
 
 MAGIC_RC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" \
     / "ihp-sg13g2.magicrc"
@@ -76,7 +77,7 @@ def extract(cell, gds, schematic, folder, target):
     header = [f"* {cell}, extracted from {gds} by Magic, parallel fingers merged "
               "by extraction/extract.py"]
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text("\n".join(header + merge(lines)) + "\n")
+    target.write_text("\n".join(header + tie_floating(merge(lines))) + "\n")
 
 
 def main(arguments):

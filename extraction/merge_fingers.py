@@ -9,6 +9,10 @@
 # each device also keeps one mismatch draw of its whole area. Junction areas
 # and perimeters are summed on their own net. Every capacitor and every other
 # element passes unchanged.
+#
+# Magic also gives each resistor body a node of its own that only capacitors
+# touch. Such a node gets 1e15 Ohm to ground, so the operating point has a
+# DC path to it and its capacitances stay as extracted.
 
 import re
 
@@ -74,6 +78,28 @@ def merge(lines):
         group["perimeter"][source] += value(params["ps"])
     return [device_line(groups[item], item[0], item[1], item[2])
             if isinstance(item, tuple) else item for item in out]
+
+
+def tie_floating(lines):
+    """1e15 Ohm to ground on every net that only capacitors touch."""
+    held, capacitive = set(), []
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith((".", "*")):
+            if fields and fields[0].lower() == ".subckt":
+                held.update(fields[2:])
+            continue
+        nets = [field for field in fields[1:] if "=" not in field]
+        if fields[0][0] in "Cc":
+            capacitive.extend(nets[:2])
+        else:
+            held.update(nets[:-1] if fields[0][0] in "Xx" else nets[:2])
+    floating = sorted(set(capacitive) - held)
+    ties = [f"Rfloat{index} {net} 0 1e15" for index, net in enumerate(floating)]
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if not ends:
+        raise NetlistError("no .ends")
+    return lines[:ends[-1]] + ties + lines[ends[-1]:]
 
 
 def device_line(group, model, gate, bulk):

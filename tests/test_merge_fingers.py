@@ -4,8 +4,8 @@
 
 import pytest
 
-from extraction.merge_fingers import (NetlistError, merge, schematic_ports, value,
-                                      with_ports)
+from extraction.merge_fingers import (NetlistError, merge, schematic_ports, tie_floating,
+                                      value, with_ports)
 
 FINGER_A = "X0 out g vdd vdd sg13_lv_pmos ad=1p pd=4u as=2p ps=6u w=10u l=1u"
 FINGER_B = "X1 vdd g out vdd sg13_lv_pmos ad=3p pd=8u as=0.5p ps=3u w=10u l=1u"
@@ -107,3 +107,21 @@ def test_schematic_ports_read_continuation_lines():
     assert schematic_ports(text, "cell") == ["in", "out", "vdd", "vss"]
     with pytest.raises(NetlistError):
         schematic_ports(text, "missing")
+
+
+# ----------------------------------------------------------------------------
+# Nets that only capacitors touch
+# ----------------------------------------------------------------------------
+
+def test_a_resistor_body_gets_a_tie_and_nothing_else_does():
+    lines = [".subckt cell a b vss", "X1 a b vss rppd l=9.6u w=2u", "C0 body a 0.1f",
+             "C1 body vss 0.2f", "C2 a b 0.3f", FINGER_A, ".ends"]
+    result = tie_floating(lines)
+    assert result[-2] == "Rfloat0 body 0 1e15"
+    assert sum(line.startswith("Rfloat") for line in result) == 1
+    assert result[-1] == ".ends"
+
+
+def test_a_cell_without_ends_fails():
+    with pytest.raises(NetlistError):
+        tie_floating([".subckt cell a", "C0 a b 1f"])
