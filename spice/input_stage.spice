@@ -69,12 +69,4 @@ xcl_n    in_n   release vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p
 
 xc1_n    gate_n vss cap_cmim w=60.5u l=60.5u
 
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-cwa_p    in_p   vss 30f
-cwg_p    gate_p vss 20f
-cwa_n    in_n   vss 30f
-cwg_n    gate_n vss 20f
-
 .ends input_stage
