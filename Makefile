@@ -5,7 +5,7 @@
 PYTHON         ?= python3
 SIGNOFF        ?= signoff
 CONFIG         := signoff/nitcurrentsampler.toml
-DRAWN          := sampled_mirror mirror_output tia
+DRAWN          := input_stage sampled_mirror mirror_output tia
 LEAF_CONFIGS   := $(foreach cell,$(DRAWN),signoff/$(cell).toml)
 SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp

@@ -545,3 +545,80 @@ caught by the specification's wake-up row instead, which reads 1499.9 ns
 with it at tt and ss_cold (wakeup testbench, schematic, core extracted),
 against 458.75 ns without.
 
+
+34. One device for every drawn finger
+=====================================
+
+Magic writes each gate finger of a drawn MOS as a device of its own. With
+the mirror output leaf extracted that way the THD testbench took 111 s of
+CPU at tt without mismatch, against 73 s with the leaf as its schematic,
+because the leaf's 16 devices became 124 (thd, tt, core extracted, both runs
+on this machine). With the core also counted, the four drawn leaves would
+hold about 660 fingers, roughly three times the CPU of every transient row.
+
+The simulated netlist of every drawn leaf is therefore the project's own
+extraction, ``extraction/extract.py``: the GDS flattened in KLayout, Magic
+run with the kit's technology for capacitance, and the fingers that share
+model, length and all four nets written back as one device of the summed
+width with ng fingers, as the schematic holds them. Junction areas are
+summed on their own net and every capacitor is kept. The sign-off
+configurations name these netlists as ``extracted``, so the sign-off tool
+still matches each against its schematic and compares its capacitance with
+its own extraction. The THD testbench then takes 52 s at tt with the core
+and the mirror output extracted, and reads -60.81 dBc against -60.75 dBc
+with the fingers apart. The merge also gives each device one mismatch draw
+of its whole area, as in the schematic, in place of one draw per finger.
+
+35. PCell texts taken for net names
+===================================
+
+The first own extraction of the mirror output joined its enable net to the
+substrate. The kit's PCells carry texts of their own (sub! on the substrate
+layer and well on the n-well), and in the flattened cell Magic named the
+net under one of them sub!, which it then joins to vss. The flattening step
+now keeps only the port labels (datatype 25), and the extraction fails when
+a port of the schematic has no net of that name.
+
+36. First cut of the TIA layout
+===============================
+
+LVS first found the sources of the enable-buffer NMOS open: their Metal1
+straps stopped at the ptap1 edge, and the tie's own Metal1 ends 0.03 um
+inside it. The straps now run 0.2 um into the tie. DRC then found a Metal1
+plate across one 0.45 um gate under M1.d and 0.11 um from the drain strap
+(M1.b), a 1 x 2 strip via 0.20 um from the en_b line (M2.b), lone
+Metal1-to-Metal3 stacks whose Metal2 islands fell under M2.d, and TopMetal1
+straps that overhung the capacitor plates and left notches under TM1.a and
+TM1.b. The contacts now use the bare contact pad and narrower lines, the
+stacks are 2 x 2, and each strap ends flush with its plate.
+
+With Magic's extraction, one device a finger, the TIA loop testbench found
+no operating point at tt and ss_cold. ngspice fell back on its transient
+ramp, which left both outputs near 0.05 V with x at vdd and a loop gain of
+about 3e-7, so the row gave no figure. Forcing the schematic through the
+same ramp gives the same state, so the ramp and not the layout sets it.
+Merging only the 20 fingers of M7 back into one device restored Newton's
+convergence, and with every device merged (note 34) the row converges at
+all four corners: 60.4, 55.3, 67.7 and 59.4 degrees at tt, ss_cold, ss_hot
+and ff_hot against 63.0 degrees for the schematic at tt (tia configuration,
+extracted TIA, other blocks as schematics).
+
+37. First cut of the input stage layout
+=======================================
+
+DRC found the thick-oxide boxes of the two buffer inverters 0.76 um apart
+(TGO.e, 0.86 um), a gate contact with too little Metal1 (M1.d), and a
+TopMetal1 strap 0.05 um narrower than its via pad, which made a notch
+against the C1 plate (TM1.b). The buffers now share one box, the contact
+has a 0.3 um pad and the strap is as tall as the pad. The first drain-line
+order of the top-source row gave in_p 2.9 fF and in_n 1.06 fF to vss, and
+a new order brings them to 1.98 and 2.15 fF.
+
+With Magic's extraction, one device a finger, the +40 uA track operating
+point of the input loop testbench failed at tt (gmin stepping, source
+stepping and the transient fallback all failed) while the other corners
+and the schematic converged. Removing the coupling capacitors, removing the
+dummies or moving them to the end of the netlist each made it converge, so
+the point is numerically marginal rather than a different circuit. A gap of
+4.5 um in place of 4.0 um between the footers and the M3 row converged at
+every corner, and the script says to recheck that testbench after any move.
