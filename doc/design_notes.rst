@@ -622,3 +622,16 @@ dummies or moving them to the end of the netlist each made it converge, so
 the point is numerically marginal rather than a different circuit. A gap of
 4.5 um in place of 4.0 um between the footers and the M3 row converged at
 every corner, and the script says to recheck that testbench after any move.
+
+38. The planted C1 slip in both views
+=====================================
+
+With the input stage simulated from its layout, the planted decimal slip of
+C1 was first moved into the layout script alone. The sign-off tool then
+refused the extracted netlist, because its C1 (36.6 um2) differs from the
+schematic's (3660 um2), and the input loop row gave no value at any corner,
+which is an error and not a catch. The planted bug now slips C1 in the
+layout script and in the leaf netlist together, and rebuilds the
+extraction. The extracted input stage then reads 32.8 degrees at tt against
+the row's 45 (input_loop testbench, tt, four leaves extracted), where the
+design reads 65.1 degrees.
