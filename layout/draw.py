@@ -153,7 +153,90 @@ class Drawing:
         self.box("GatPoly", gates[0][0], y, gates[-1][1], y + BAR_HEIGHT)
         return y + BAR_HEIGHT / 2
 
+    def gate_stub(self, part, above, sign, line_y):
+        """Gate bar, and a Metal1 stub from the finger toward the side's own
+        spines (sign -1 for side p) to a Metal2 gate line. Returns its x."""
+        bar_y = self.gate_bar(part, part.gates, above)
+        stub_x = centre_of(part.gates[0] if sign < 0 else part.gates[-1])
+        self.via("GatPoly", "Metal1", stub_x, bar_y)
+        self.vline("Metal1", stub_x, bar_y, line_y, width=GATE_WIDTH)
+        self.via("Metal1", "Metal2", stub_x, line_y)
+        return stub_x
+
 
 def write(layout, path):
     os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
     layout.write(path)
+
+
+class RoleDrawing(Drawing):
+    """Drawing with a script's device table by role.
+
+    A subclass sets devices to rows of (PCell, total W in um, L in um,
+    fingers).
+    """
+
+    devices = {}
+
+    def finger(self, role):
+        return self.devices[role][1] / self.devices[role][3]
+
+    def role_cell(self, role, fingers=None):
+        kind, _, length, count = self.devices[role]
+        fingers = fingers or count
+        return self.mos(kind, self.finger(role) * fingers, length, fingers)
+
+    def width(self, role, fingers=None):
+        return Device(self.role_cell(role, fingers), 0, 0).right
+
+    def device(self, role, x, y, fingers=None):
+        return self.put(self.role_cell(role, fingers), x, y)
+
+
+class Spines:
+    """Metal3 risers beside an array, side p left and side n right, drawn
+    once every tap is known. side_of gives a net's spine and side."""
+
+    def __init__(self, drawing, inner, names, start, pitch, edge_gap, side_of):
+        self.drawing = drawing
+        self.inner = inner
+        self.names = names
+        self.start = start
+        self.pitch = pitch
+        self.edge_gap = edge_gap
+        self.side_of = side_of
+        self.taps = {}
+
+    def x(self, name, sign):
+        return sign * (self.inner + self.start + self.names.index(name) * self.pitch)
+
+    @property
+    def outer(self):
+        return self.inner + self.start + (len(self.names) - 1) * self.pitch
+
+    @property
+    def edge(self):
+        """Inner side of the Metal1 vss bars."""
+        return self.outer + self.edge_gap
+
+    def tap(self, name, sign, y, via=True):
+        self.taps.setdefault((name, sign), []).append(y)
+        if via:
+            self.drawing.via("Metal2", "Metal3", self.x(name, sign), y, 2, 2)
+
+    def run(self, net, xs, y, width=TRACK_WIDTH):
+        """Metal2 line from its taps out to the spine of its side."""
+        name, sign = self.side_of(net)
+        end = self.x(name, sign)
+        self.drawing.hline("Metal2", min(xs + [end]), max(xs + [end]), y, width)
+        self.tap(name, sign, y)
+
+    def draw(self):
+        """Both spines of a pair span the taps of both sides, so they match."""
+        for (name, sign) in self.taps:
+            ys = self.taps.get((name, -1), []) + self.taps.get((name, 1), [])
+            self.drawing.vline("Metal3", self.x(name, sign), min(ys) - VIA_PAD / 2,
+                               max(ys) + VIA_PAD / 2)
+
+    def label(self, name, sign, text):
+        self.drawing.label("Metal3", text, self.x(name, sign), max(self.taps[(name, sign)]))

@@ -8,8 +8,8 @@ import klayout.db as db
 
 from draw import (BAR_GAP, BAR_HEIGHT, CONTACT, GATE_WIDTH, MIM_ENCLOSURE,
                   MN_HUGE_SPACE, MN_WIDE_SPACE, TGO_X, TGO_Y, TIE_HEIGHT,
-                  TIE_REACH, TRACK_WIDTH, VIA_PAD, Device, Drawing, centre_of,
-                  um, write)
+                  TIE_REACH, TRACK_WIDTH, VIA_PAD, Device, RoleDrawing,
+                  centre_of, um, write)
 
 CELL = "input_stage"
 
@@ -102,19 +102,10 @@ def exchanged(pattern):
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class StageDrawing(Drawing):
+class StageDrawing(RoleDrawing):
     """Drawing with the devices of the table above by role."""
 
-    def role_cell(self, role, fingers=None):
-        kind, _, length, count = DEVICES[role]
-        fingers = fingers or count
-        return self.mos(kind, finger_width(role) * fingers, length, fingers)
-
-    def width(self, role, fingers=None):
-        return Device(self.role_cell(role, fingers), 0, 0).right
-
-    def device(self, role, x, y, fingers=None):
-        return self.put(self.role_cell(role, fingers), x, y)
+    devices = DEVICES
 
     def strap(self, x1, x2, y):
         """Metal1 along a gate bar, over its contacts."""

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from draw import (CONTACT, GATE_WIDTH, MIM_ENCLOSURE, MN_HUGE_SPACE,
                   MN_WIDE_SPACE, TIE_HEIGHT, TIE_REACH, VIA_PAD, Device, Drawing,
-                  centre_of, um, write)
+                  Spines, centre_of, um, write)
 
 CELL = "mirror_output"
 
@@ -108,48 +108,6 @@ def mos(drawing, spec, fingers=None):
     kind, width, length, count = spec
     fingers = fingers or count
     return drawing.mos(kind, width * fingers / count, length, fingers)
-
-
-# ----------------------------------------------------------------------------
-# Spines
-# ----------------------------------------------------------------------------
-
-class Spines:
-    """Metal3 risers beside the arrays, drawn once every tap is known."""
-
-    def __init__(self, drawing, inner):
-        self.drawing = drawing
-        self.inner = inner
-        self.taps = {}
-
-    def x(self, name, sign):
-        return sign * (self.inner + SPINE_START + SPINES.index(name) * SPINE_PITCH)
-
-    @property
-    def edge(self):
-        return self.inner + SPINE_START + (len(SPINES) - 1) * SPINE_PITCH + EDGE_GAP
-
-    def tap(self, name, sign, y, via=True):
-        self.taps.setdefault((name, sign), []).append(y)
-        if via:
-            self.drawing.via("Metal2", "Metal3", self.x(name, sign), y, 2, 2)
-
-    def run(self, net, xs, y, width=0.5):
-        """Metal2 line from its taps out to the spine of its side."""
-        name, sign = side_of(net)
-        end = self.x(name, sign)
-        self.drawing.hline("Metal2", min(xs + [end]), max(xs + [end]), y, width)
-        self.tap(name, sign, y)
-
-    def draw(self):
-        """Both spines of a pair span the taps of both sides, so they match."""
-        for (name, sign) in self.taps:
-            ys = self.taps.get((name, -1), []) + self.taps.get((name, 1), [])
-            self.drawing.vline("Metal3", self.x(name, sign), min(ys) - VIA_PAD / 2,
-                               max(ys) + VIA_PAD / 2)
-
-    def label(self, name, sign, text):
-        self.drawing.label("Metal3", text, self.x(name, sign), max(self.taps[(name, sign)]))
 
 
 # ----------------------------------------------------------------------------
@@ -287,14 +245,8 @@ def load_array(drawing, spines, bottom):
             runs[drain].append(part.strips[1])
             sources_to_tie(drawing, part, edge, toward)
 
-            # gate stub on the finger toward the side's own spines
-            bar_y = drawing.gate_bar(part, part.gates, above=(row == 0))
             _, sign = side_of(gate)
-            stub_x = centre_of(part.gates[0] if sign < 0 else part.gates[-1])
-            drawing.via("GatPoly", "Metal1", stub_x, bar_y)
-            drawing.vline("Metal1", stub_x, bar_y, gate_y[gate], width=GATE_WIDTH)
-            drawing.via("Metal1", "Metal2", stub_x, gate_y[gate])
-            gate_runs[gate].append(stub_x)
+            gate_runs[gate].append(drawing.gate_stub(part, row == 0, sign, gate_y[gate]))
         for net, xs in runs.items():
             spines.run(net, xs, track_y[net])
     for net, xs in gate_runs.items():
@@ -430,7 +382,7 @@ def build(path):
     inner = max(row_width(centre, "sink", len(SINK_ROWS[0])),
                 row_width(centre, "load", len(LOAD_ROWS[0])),
                 row_width(centre, "trim", len(TRIM_ROW))) / 2
-    spines = Spines(centre, inner)
+    spines = Spines(centre, inner, SPINES, SPINE_START, SPINE_PITCH, EDGE_GAP, side_of)
 
     # footers and sinks
     ties = [0.0]

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from draw import (BAR_GAP, BAR_HEIGHT, CONTACT, GATE_WIDTH, MIM_ENCLOSURE,
                   MN_HUGE_SPACE, MN_WIDE_SPACE, TGO_X, TGO_Y, TIE_HEIGHT,
-                  TIE_REACH, TRACK_WIDTH, VIA_PAD, Device, Drawing, centre_of,
+                  TIE_REACH, VIA_PAD, Device, RoleDrawing, Spines, centre_of,
                   um, write)
 
 CELL = "sampled_mirror"
@@ -111,68 +111,16 @@ def other_side(net):
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class CoreDrawing(Drawing):
+class CoreDrawing(RoleDrawing):
     """Drawing with the devices of the table above by role."""
 
-    def role_cell(self, role, fingers=None):
-        kind, _, length, count = DEVICES[role]
-        fingers = fingers or count
-        return self.mos(kind, finger_width(role) * fingers, length, fingers)
-
-    def width(self, role, fingers=None):
-        return Device(self.role_cell(role, fingers), 0, 0).right
-
-    def device(self, role, x, y, fingers=None):
-        return self.put(self.role_cell(role, fingers), x, y)
+    devices = DEVICES
 
     def tie_strip(self, strip, edge, toward):
         """Metal1 from a strip end across the thick-oxide tie gap."""
         overlap = 0.2
         self.box("Metal1", strip - CONTACT / 2, edge - toward * overlap,
                  strip + CONTACT / 2, edge + toward * (HV_TIE_GAP + 0.1))
-
-
-class Spines:
-    """Metal3 risers beside the array, drawn once every tap is known."""
-
-    def __init__(self, drawing, inner):
-        self.drawing = drawing
-        self.inner = inner
-        self.taps = {}
-
-    def x(self, name, sign):
-        return sign * (self.inner + SPINE_START + SPINES.index(name) * SPINE_PITCH)
-
-    @property
-    def outer(self):
-        return self.inner + SPINE_START + (len(SPINES) - 1) * SPINE_PITCH
-
-    @property
-    def edge(self):
-        """Inner side of the Metal1 vss bars."""
-        return self.outer + EDGE_GAP
-
-    def tap(self, name, sign, y, via=True):
-        self.taps.setdefault((name, sign), []).append(y)
-        if via:
-            self.drawing.via("Metal2", "Metal3", self.x(name, sign), y, 2, 2)
-
-    def run(self, net, xs, y, width=TRACK_WIDTH):
-        """Metal2 line from its taps out to the spine of its side."""
-        name, sign = side_of(net)
-        end = self.x(name, sign)
-        self.drawing.hline("Metal2", min(xs + [end]), max(xs + [end]), y, width)
-        self.tap(name, sign, y)
-
-    def draw(self):
-        """Both spines of a pair span the taps of both sides, so they match."""
-        for (name, sign) in self.taps:
-            ys = self.taps.get((name, -1), []) + self.taps.get((name, 1), [])
-            self.drawing.vline("Metal3", self.x(name, sign), min(ys) - VIA_PAD / 2,
-                               max(ys) + VIA_PAD / 2)
-
-    def label(self, name, sign, text):
-        self.drawing.label("Metal3", text, self.x(name, sign), max(self.taps[(name, sign)]))
 
 
 # ----------------------------------------------------------------------------
@@ -246,13 +194,8 @@ def memory_array(drawing, spines, bottom):
             # gate stub on the finger toward the side's own spines, so side n
             # mirrors side p. Each column holds one unit of each side, so the
             # stubs of the two rows never meet in the channel.
-            bar_y = drawing.gate_bar(part, part.gates, above=(row == 0))
             _, sign = side_of(gate)
-            stub_x = centre_of(part.gates[0] if sign < 0 else part.gates[-1])
-            drawing.via("GatPoly", "Metal1", stub_x, bar_y)
-            drawing.vline("Metal1", stub_x, bar_y, gate_y[gate], width=GATE_WIDTH)
-            drawing.via("Metal1", "Metal2", stub_x, gate_y[gate])
-            gate_runs[gate].append(stub_x)
+            gate_runs[gate].append(drawing.gate_stub(part, row == 0, sign, gate_y[gate]))
 
         for net, xs in runs.items():
             spines.run(net, xs, track_y[net])
@@ -473,7 +416,8 @@ def build(path):
     ties.append(memory_bottom + 2 * finger_width("memory") + MEMORY_CHANNEL + TIE_GAP)
     replica_bottom = ties[2] + TIE_HEIGHT + REPLICA_GAP
 
-    spines = Spines(centre, max(memory_width(centre) / 2, replica_width(centre)))
+    spines = Spines(centre, max(memory_width(centre) / 2, replica_width(centre)), SPINES,
+                    SPINE_START, SPINE_PITCH, EDGE_GAP, side_of)
     footer_array(centre, spines, footer_bottom)
     memory_array(centre, spines, memory_bottom)
     replica_top = max(replica_row(side, spines, replica_bottom) for side in sides)

@@ -8,7 +8,7 @@ import klayout.db as db
 
 from draw import (CONTACT, GATE_WIDTH, MIM_ENCLOSURE, MN_HUGE_SPACE,
                   MN_WIDE_SPACE, TGO_X, TGO_Y, TIE_HEIGHT, TIE_REACH, TRACK_WIDTH,
-                  VIA_PAD, Device, Drawing, centre_of, um, write)
+                  VIA_PAD, Device, RoleDrawing, centre_of, um, write)
 
 CELL = "tia"
 
@@ -103,19 +103,10 @@ def finger_width(role):
 # Drawing helpers
 # ----------------------------------------------------------------------------
 
-class TiaDrawing(Drawing):
+class TiaDrawing(RoleDrawing):
     """Drawing with the devices of the table above by role."""
 
-    def role_cell(self, role, fingers=None):
-        kind, _, length, count = DEVICES[role]
-        fingers = fingers or count
-        return self.mos(kind, finger_width(role) * fingers, length, fingers)
-
-    def width(self, role, fingers=None):
-        return Device(self.role_cell(role, fingers), 0, 0).right
-
-    def device(self, role, x, y, fingers=None):
-        return self.put(self.role_cell(role, fingers), x, y)
+    devices = DEVICES
 
     def gate_plate(self, device, gates, above):
         """Poly bar with a contact on every gate and Metal1 along it."""
