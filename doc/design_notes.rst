@@ -621,7 +621,11 @@ and the schematic converged. Removing the coupling capacitors, removing the
 dummies or moving them to the end of the netlist each made it converge, so
 the point is numerically marginal rather than a different circuit. A gap of
 4.5 um in place of 4.0 um between the footers and the M3 row converged at
-every corner, and the script says to recheck that testbench after any move.
+every corner, which let a layout dimension carry a convergence problem. With
+the fingers merged (note 34) the 4.0 um gap converges by gmin stepping at
+all four corners, with 65.2, 68.7, 70.9 and 63.5 degrees at tt, ss_cold,
+ss_hot and ff_hot (input_loop testbench, input stage configuration), so the
+gap is back to 4.0 um.
 
 38. The planted C1 slip in both views
 =====================================

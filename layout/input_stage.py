@@ -53,7 +53,7 @@ CLAMP_GAP     = 1.00
 BUFFER_GAP    = 2.00    # clamp to the thick-oxide buffers
 BUFFER_PITCH  = 2.00    # first to second inverter
 FOOTER_GAP    = 2.00    # buffers to the footer
-ENABLE_GAP    = 4.50    # footer top to the M3 row
+ENABLE_GAP    = 4.00    # footer top to the M3 row
 NWELL_MARGIN  = 1.00
 TGO_BUFFER    = 0.62    # ThickGateOx beyond the buffer PMOS, as the PCell draws it
 SPINE_PITCH   = VIA_PAD + 2 * MN_WIDE_SPACE
@@ -61,16 +61,14 @@ SPINE_START   = 1.50    # widest row to the first spine
 EDGE_GAP      = 1.20    # last spine to the edge bars
 EDGE_BAR      = 1.00
 
-# ENABLE_GAP has 0.5 um of slack on purpose. The operating points of the
-# input loop testbench are marginal, and the netlist extracted at 4.0 um left
-# one of them unsolved at tt, so recheck that testbench after any move.
-
 # ----------------------------------------------------------------------------
 # Matched rows
 # ----------------------------------------------------------------------------
 # A is a unit of side p and B one of side n. Each pattern reads the same
-# reversed with the sides exchanged, so side n mirrors side p and any even
-# gradient cancels. The top source row of one-finger units cannot put both
+# reversed with the sides exchanged, so the units of side n sit where the
+# mirror image of side p's would and any even gradient cancels. The
+# one-finger top-source units are not mirrored, though, but all face the
+# same way (design review, case L1). The top source row cannot put both
 # centroids on the axis with 17 units a side: side p sits 1/17 of a unit
 # pitch left of side n. The sink rows are two-finger units, row 1 being
 # row 0 with the sides exchanged, so both sinks share the array centre.
@@ -200,17 +198,17 @@ def top_row(sides, spines, bottom):
     for side in sides:
         dummy(side, cell, end, bottom, bottom, -1, TIE_GAP)
 
-    # side n units are the mirror images of side p units
+    # Every unit has its source on the left, so the current of both sides
+    # flows the same way and a source-drain asymmetry moves both alike.
     for x, letter in zip(units, TOP_PATTERN):
-        drawing, own_x = placed(sides, letter, x, width)
-        part = drawing.put(cell, own_x, bottom)
+        part = centre.put(cell, x, bottom)
         source, drain = part.strips
-        drawing.to_tie(source, bottom, -1, TIE_GAP)
+        centre.to_tie(source, bottom, -1, TIE_GAP)
         for offset, net in TOP_TRACKS:
             if net == letter:
-                drawing.strip_via(drain, bottom + offset)
-                runs[(letter, offset)].append(drawing.sign * drain)
-        contacts.append(drawing.sign * centre_of(part.gates[0]))
+                centre.strip_via(drain, bottom + offset)
+                runs[(letter, offset)].append(drain)
+        contacts.append(centre_of(part.gates[0]))
 
     for (letter, offset), xs in runs.items():
         spines.run(centre, "in", xs, bottom + offset, SIGN[letter])

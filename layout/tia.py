@@ -35,8 +35,7 @@ DEVICES = {
 
 # rppd (w, l) and cap_cmim side, um
 RZ          = (1.0, 11.4)
-RF          = (2.0, 38.4)
-RF_SEGMENTS = 4
+RF          = (2.0, 9.4)      # one of four series segments (RES_ROW)
 CC_SIDE     = 14.0
 CF_SIDE     = 16.3
 
@@ -219,10 +218,8 @@ def resistor_x(index):
 
 def feedback_resistors(drawing, bottom, tie_bottom, tie_top):
     """Segments of both sides and the dummies. Returns the top contact row."""
-    width = RF[0]
-    segment = (width, RF[1] / RF_SEGMENTS)
     for index, letter in enumerate(RES_ROW):
-        low, high = drawing.resistor(segment, resistor_x(index) - width / 2, bottom)
+        low, high = drawing.resistor(RF, resistor_x(index) - RF[0] / 2, bottom)
         if letter == "D":
             drawing.strap(resistor_x(index), tie_bottom, low)
             drawing.strap(resistor_x(index), high, tie_top)
@@ -521,7 +518,7 @@ def build(path):
     # feedback band
     ties = [0.0]
     res_bottom = TIE_HEIGHT + RES_TIE_GAP
-    ties.append(res_bottom + RF[1] / RF_SEGMENTS + (IN_LEVEL + 1) * LEVEL_PITCH)
+    ties.append(res_bottom + RF[1] + (IN_LEVEL + 1) * LEVEL_PITCH)
     low, high = feedback_resistors(centre, res_bottom, TIE_HEIGHT - 0.2, ties[-1] + 0.2)
     pair_bottom = ties[-1] + TIE_HEIGHT + TIE_GAP
     cap_right = resistor_x(0) - RF[0] / 2 - CAP_GAP

@@ -51,7 +51,13 @@ xcc_p  z_p    out_p          cap_cmim w=14u   l=14u     ; 0.30 pF
 * ----------------------------------------------------------------------------
 * Side p feedback network
 * ----------------------------------------------------------------------------
-xrf_p  fb_p   in_p    vss    rppd     w=2u    l=38.4u   ; 5.0 kOhm, 2u wide for matching between sides
+* R_F 5.0 kOhm in four series segments, as drawn, so the two resistors can be
+* interdigitated. Each segment's two heads add 35 Ohm, so the segments are
+* 9.4u and not a quarter of one 38.4u body. 2u wide for matching.
+xrf1_p fb_p   rf1_p   vss    rppd     w=2u    l=9.4u
+xrf2_p rf1_p  rf2_p   vss    rppd     w=2u    l=9.4u
+xrf3_p rf2_p  rf3_p   vss    rppd     w=2u    l=9.4u
+xrf4_p rf3_p  in_p    vss    rppd     w=2u    l=9.4u
 xcf_p  in_p   fb_p           cap_cmim w=16.3u l=16.3u   ; 0.40 pF, R_F C_F 2 ns; smaller rings with 0.6 pF at in
 
 * ----------------------------------------------------------------------------
@@ -84,7 +90,10 @@ xf2_n  f2_n   en_n    vss    vss sg13_hv_nmos w=240u l=0.45u ng=24 as=47.1p  ad=
 xrz_n  x_n    z_n     vss    rppd     w=1u    l=11.4u
 xcc_n  z_n    out_n          cap_cmim w=14u   l=14u
 
-xrf_n  fb_n   in_n    vss    rppd     w=2u    l=38.4u
+xrf1_n fb_n   rf1_n   vss    rppd     w=2u    l=9.4u
+xrf2_n rf1_n  rf2_n   vss    rppd     w=2u    l=9.4u
+xrf3_n rf2_n  rf3_n   vss    rppd     w=2u    l=9.4u
+xrf4_n rf3_n  in_n    vss    rppd     w=2u    l=9.4u
 xcf_n  in_n   fb_n           cap_cmim w=16.3u l=16.3u
 
 xu1_n  d1_n   en_n    vdd    vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  as=0.17p  ad=0.17p  ps=1.68u   pd=1.68u
