@@ -639,3 +639,19 @@ layout script and in the leaf netlist together, and rebuilds the
 extraction. The extracted input stage then reads 32.8 degrees at tt against
 the row's 45 (input_loop testbench, tt, four leaves extracted), where the
 design reads 65.1 degrees.
+
+39. Offset sigma with the drawn leaves
+======================================
+
+With the input stage, the mirror output and the TIA extracted, the offset
+sigma over the 30 fixed-seed samples of the offset row rose from 1.12 uA to
+1.36 uA (clean-clone CI runs of 16096f8 and f8a2366, tt). The extracted
+netlists hold other device instances than the schematics, so every sample
+draws other numbers, and a sigma from 30 samples scatters by about 13 %.
+Over 100 samples at tt the offset testbench reads 1.257 uA with the four
+leaves extracted and 1.270 uA with only the core extracted, and the three
+blocks of 30 samples of the extracted run read 1.36, 1.32 and 0.98 uA
+(offset testbench, 100 samples, layouts of f8a2366). The drawing therefore
+leaves the offset as it was. The figure of 100 samples also puts the design
+row of 1.0 uA (note 29) further out of reach than the 1.12 uA of the first
+30 samples suggested.

@@ -605,3 +605,153 @@ it.
        at least over the crossings). The pin table gives the outputs at vdd
        in power-down.
      - cm_loop_margin, input_loop_margin in CI; README pin table.
+
+8. Review of the drawn input stage, mirror output and TIA
+=========================================================
+
+One reader with no part in the drawing read the three layout scripts, the
+shared primitives, the extraction scripts, the schematics, the simulated
+(merged) netlists and Magic's per-finger netlists of the input stage, the
+mirror output and the TIA, at commit a3296b3 with the layouts as then
+drawn. It ran no DRC, LVS, Magic or ngspice, and it did not read the
+sampled mirror script or the other testbenches. Its capacitance figures are
+its own sums over the merged netlists, and its IR-drop, orientation and
+loop-margin attributions are hand estimates. On every node it was asked
+about, the capacitance of side p and side n differ by 0.32 fF at most (c_p
+and c_n to vdd, 6.70 and 7.02 fF). The cases below carry the fix the design
+now has, or say that none was made, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Input stage: the one-finger top-source units of side n were placed
+       mirrored, so all side-p units had the source left of the gate and all
+       side-n units right. A source-drain asymmetry (implant shadowing,
+       stress) would then give a systematic offset in a 340 uA device.
+     - moderate
+     - Every unit now faces the same way; only the unit positions of the
+       two sides mirror each other. in_p and in_n keep 2.04 and 2.13 fF to
+       vss.
+     - Inspection of the script; LVS and the input loop rows. No testbench
+       can see the asymmetry itself (L14).
+   * - L2
+     - Input stage and mirror output: the supply reaches the matched
+       sources only through 0.94 um Metal1 tie rows. The reader estimates
+       4 to 6 mV of drop to the top sources and Ib1 footers, 2.3 mV to the
+       J_sub footers, and, with a one-sided feed at the top level, about
+       1.5 uA of differential error, since the Ib1 and J_sub footers are
+       not interdigitated.
+     - moderate
+     - None yet. The supply straps, the entry of vdd and vss on the axis
+       and an IR-drop check belong to the assembled macro, which is not
+       drawn. The extraction has no resistance, so no row sees the drop.
+     - Open, for the assembly.
+   * - L3
+     - Input stage: gate_p runs about 282 um (81.3 fF in all), and gate_p
+       and gate_n lie side by side for about 117 um (14.9 fF), against
+       about 7 pF on the gate node.
+     - minor
+     - None. The load is about 1.2 % of the gate node and the same on both
+       sides.
+     - input_loop_margin at every corner with the leaf extracted.
+   * - L4
+     - Input stage: the islands of the top source give each input node
+       115.6 um2 of drain area in place of the schematic's 67.6 um2, and
+       the drain lines add 85.8 fF with 20.6 fF between in_p and in_n.
+     - minor
+     - None. Every row runs on the extracted leaf, which carries both.
+     - Every row of the models configuration.
+   * - L5
+     - Input stage: a 4.5 um gap stood in the script only because 4.0 um
+       left one operating point of the input loop testbench unsolved with
+       Magic's per-finger netlist, so a layout dimension carried a
+       convergence problem.
+     - moderate
+     - With the fingers merged the 4.0 um gap converges by gmin stepping
+       at all four corners, and the gap is back to 4.0 um (design note 37).
+     - input_loop_extracted and input_loop_margin in CI.
+   * - L6
+     - Input stage and TIA: the top plates of C1 (the gate node) and C_F
+       (the summing node) face any TopMetal2 route above them.
+     - minor
+     - None yet: routing blockages over both at the assembly.
+     - Open, for the assembly.
+   * - L7
+     - Mirror output: the J_sub rows hold 6 p and 5 n units over 5 p and 6
+       n units, so the two centroids coincide in x but lie 0.55 um apart in
+       y.
+     - minor
+     - Accepted: 0.55 um against a row pitch of about 6 um.
+     - Inspection of the script.
+   * - L8
+     - Mirror output: the bottom plate of C_X (Metal5) was on x_in, as the
+       schematic ordered it, so x_in carried 12.6 fF to vss where it should
+       follow vdd.
+     - minor
+     - C_X now has vdd on its bottom plate in the schematic and the
+       layout, and x_in the top plate. x_in keeps 10.1 fF to vss from its
+       wiring, equal on both sides.
+     - LVS; replica_loop rows and ripple in CI.
+   * - L9
+     - Mirror output: out_p and out_n run side by side over both sink rows
+       (13.95 fF between them, 17.6 fF to jss), and the port labels of the
+       two sides stand at different heights.
+     - minor
+     - None. The summing nodes are the TIAs' virtual grounds and move
+       little; the 28 fF is in every TIA row. The labels only name the
+       nets.
+     - tia_loop_margin and cm_loop_margin in CI.
+   * - L10
+     - TIA: each amplifier's loop is closed outside the leaf, and fb is
+       labelled over the resistor array about 35 um from out, so the join
+       that the assembly draws is not modelled.
+     - moderate
+     - None yet. The join lies on the output node with its 2 pF load; its
+       route, away from the x and d1 spines, belongs to the assembly.
+     - Open, for the assembly.
+   * - L11
+     - TIA: the input pair and its load are 27 um apart, and Rz and Cc sit
+       at the outer edge, so x and d1 run on 35 to 40 um spines (29.2 and
+       20.4 fF). The extracted margins are 60.4, 55.3, 67.7 and 59.4
+       degrees at tt, ss_cold, ss_hot and ff_hot against 63.0 degrees for
+       the schematic at tt.
+     - moderate
+     - None. Every corner holds the 45 degrees of the row with at least
+       10 degrees to spare.
+     - tia_loop_extracted and tia_loop_margin in CI.
+   * - L12
+     - TIA: R_F was drawn as four 9.6 um segments, whose six extra heads
+       add 105 Ohm, so the extracted R_F and Z_T were 2.1 % high.
+     - minor
+     - The schematic and the layout now both hold four 9.4 um segments a
+       side, 5.01 kOhm with the typical sheet, as one 38.4 um body did.
+     - LVS, which compares the summed length; every TIA row.
+   * - L13
+     - TIA: the dummies of the input pair have every terminal on tail.
+     - minor
+     - Kept: they are the end fingers of a shared-diffusion row, and a
+       gate on its own source keeps each off.
+     - LVS drops them as shorted devices.
+   * - L14
+     - Extraction: the merged netlists give one mismatch draw a device and
+       carry no stress, well-proximity or wire resistance, so orientation,
+       centroid offsets, end effects and supply drops are invisible to
+       every row; the resistor bodies hang on 1e15 Ohm.
+     - moderate
+     - Stated in Drawn leaves, section 6. The matching is checked by
+       inspection, and the supply drops are left to the assembly (L2).
+     - Inspection; layout notes.
+   * - L15
+     - Every leaf: antenna rules are not run, and nets that reach only
+       gates in a leaf will gain long routes at the top.
+     - minor
+     - None yet: the antenna deck, or diodes on bias_en and release, at the
+       assembly.
+     - Open, for the assembly.

@@ -78,7 +78,8 @@ EDGE_GAP       = 1.20   # last spine to the Metal1 vss bar
 EDGE_BAR       = 1.00
 VDD_BAR        = 1.00   # Metal1 joining the n-well taps at each side
 CAP_TIE_GAP    = 2.00   # tie below the capacitors to their Metal5
-STRAP          = 2.00   # TopMetal1 straps to the top plates
+STRAP          = 2.00   # Metal5 straps to the bottom plates
+TOP_PAD        = 2.10   # TopMetal1 pad of a via stack, the width of the x_in strap
 CLUSTER_ROW    = 2.40   # buffer NMOS row to its PMOS row
 PULL_UP_X      = 6.00   # pull-up Activ from the axis
 CAP_GAP        = max(2 * PULL_UP_X + 4.0, 2 * MIM_ENCLOSURE + MN_HUGE_SPACE)
@@ -347,18 +348,24 @@ def pull_up(drawing, spines, y, enable_y):
 # ----------------------------------------------------------------------------
 
 def loop_cap(drawing, spines, base, vdd_y):
-    """Side p C_X, bottom plate to x_in on Metal5, top plate to vdd."""
+    """Side p C_X, top plate to x_in on TopMetal1, bottom plate to vdd.
+
+    The bottom plate takes vdd, so its capacitance to the substrate does not
+    load the gate, which must follow vdd.
+    """
     left = -CAP_GAP / 2 - LOOP_CAP
     drawing.place(drawing.pcell("cmim", {"w": um(LOOP_CAP), "l": um(LOOP_CAP)}), left, base)
     x_in = spines.x("x_in", -1)
     plate_y = base + LOOP_CAP / 2
-    drawing.box("Metal5", x_in - VIA_PAD / 2, plate_y - 2.0, left, plate_y + 2.0)
-    drawing.via("Metal3", "Metal5", x_in, plate_y, 2, 2)
+    drawing.box("TopMetal1", x_in - TOP_PAD / 2, plate_y - TOP_PAD / 2, left + 1.0,
+                plate_y + TOP_PAD / 2)
+    drawing.via("Metal3", "TopMetal1", x_in, plate_y, 2, 2)
     spines.tap("x_in", -drawing.sign, plate_y, via=False)
 
-    # top plate strap down to the n-well's vdd bar
+    # bottom plate strap down to the n-well's vdd bar
     strap_x = left + LOOP_CAP / 2
-    drawing.vline("TopMetal1", strap_x, vdd_y - STRAP / 2, base + LOOP_CAP / 2, width=STRAP)
+    drawing.vline("Metal5", strap_x, vdd_y - STRAP / 2, base, width=STRAP)
+    drawing.via("Metal1", "Metal5", strap_x, vdd_y, 2, 2)
     return base + LOOP_CAP + MIM_ENCLOSURE
 
 
@@ -426,12 +433,9 @@ def build(path):
     cap_base = ties[-1] + TIE_HEIGHT + CAP_TIE_GAP
     for side in sides:
         loop_cap(side, spines, cap_base, vdd_y)
-    for sign in (-1, 1):
-        centre.via("Metal1", "TopMetal1", sign * (CAP_GAP / 2 + LOOP_CAP / 2), vdd_y, 2, 2)
-    centre.hline("TopMetal1", -CAP_GAP / 2 - LOOP_CAP / 2 - STRAP / 2,
-                 CAP_GAP / 2 + LOOP_CAP / 2 + STRAP / 2, buffer_tap + TIE_HEIGHT / 2,
-                 width=STRAP)
-    centre.via("Metal1", "TopMetal1", 0, buffer_tap + TIE_HEIGHT / 2, 2, 2)
+    centre.hline("Metal5", -CAP_GAP / 2 - LOOP_CAP / 2, CAP_GAP / 2 + LOOP_CAP / 2,
+                 buffer_tap + TIE_HEIGHT / 2, width=STRAP)
+    centre.via("Metal1", "Metal5", 0, buffer_tap + TIE_HEIGHT / 2, 2, 2)
 
     # enable on Metal3 along the axis, buffer output down to the footers
     centre.via("Metal1", "Metal3", out, (y_n + y_p) / 2 + 0.6)

@@ -32,8 +32,10 @@ xjsfp  jssp enable vss vss sg13_hv_nmos w=88u l=0.45u ng=11 as=17.92p ad=17.92p 
 * Vdsat of the sensing pair at 1.08 V.
 xtrp   out_p trim vdd vdd sg13_lv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
 
-* replica loop compensation, to vdd so the gate follows supply ripple
-xcxp   vdd x_in_p cap_cmim w=20u l=20u
+* replica loop compensation, to vdd so the gate follows supply ripple. The
+* bottom plate (second terminal) takes vdd, so its capacitance to the
+* substrate does not load the gate.
+xcxp   x_in_p vdd cap_cmim w=20u l=20u
 * power-down pull-up on the load gates
 xpuxp  x_in_p enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -46,7 +48,7 @@ xjsn   out_n vbn jssn vss sg13_lv_nmos w=88u l=2u ng=22 as=17.92p ad=16.72p ps=1
 xjsfn  jssn enable vss vss sg13_hv_nmos w=88u l=0.45u ng=11 as=17.92p ad=17.92p ps=100.48u pd=100.48u
 xtrn   out_n trim vdd vdd sg13_lv_pmos w=80u l=2u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u
 
-xcxn   vdd x_in_n cap_cmim w=20u l=20u
+xcxn   x_in_n vdd cap_cmim w=20u l=20u
 xpuxn  x_in_n enable vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends mirror_output

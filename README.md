@@ -37,13 +37,13 @@ clk. The blocks are listed below, one file each.
 
 | Block | File | Contents |
 |---|---|---|
-| input_stage | spice/input_stage.spice | top PMOS sources, CG PMOS M3, Ib1 sinks, loop capacitors C1 and power-down input clamps of both sides |
+| input_stage (drawn) | spice/input_stage.spice, layout/input_stage.py | top PMOS sources, CG PMOS M3, Ib1 sinks, loop capacitors C1 and power-down input clamps of both sides |
 | sampled_mirror (drawn) | spice/sampled_mirror.spice, layout/sampled_mirror.py | M1, M2 and their footers, switches, hold capacitors, replicas M3r with their sinks, both sides |
-| mirror_output | spice/mirror_output.spice | M4, M5, J_sub, trim sources, C_X, load-gate pull-ups, enable buffer of both leaves |
+| mirror_output (drawn) | spice/mirror_output.spice, layout/mirror_output.py | M4, M5, J_sub, trim sources, C_X, load-gate pull-ups, enable buffer of both leaves |
 | bias_distribution | spice/bias_distribution.spice | bias lines from iref, vb3 from a replica of M4 under M3r, start-up boost and clamp timers, common-mode loop |
-| tia | spice/tia.spice | two two-stage Miller OTAs, each with 5 kΩ rppd and 0.4 pF feedback, outputs pulled to vdd in power-down |
+| tia (drawn) | spice/tia.spice, layout/tia.py | two two-stage Miller OTAs, each with 5 kΩ rppd and 0.4 pF feedback, outputs pulled to vdd in power-down |
 | clock_driver | spice/clock_driver.spice | track = bias_en and (clk or not sample_en), thick-oxide |
-| analog top | spice/nitcurrentsampler.spice | instances and the joins of every loop |
+| analog top | spice/nitcurrentsampler.spice | instances, the joins of every loop and the estimate of the wires between leaves |
 | wakeup_sequencer | rtl/wakeup_sequencer.sv | clock gate, enable synchroniser, wait counter |
 
 Every analog block buffers bias_en with thick-oxide inverters on vdd and
@@ -69,17 +69,51 @@ The pins of the macro are listed below.
 | vdd, vss | supply | 1.08 to 1.32 V | analog supply of every analog block and the clock driver |
 | dvdd | supply | 1.08 to 1.32 V | supply of the sequencer cells, shared with the logic beside the macro |
 
-### 1.1 Drawn core
+### 1.1 Drawn leaves
 
-The sampled mirror is drawn by one KLayout script that places the kit's
-SG13_dev cells and wires them (layout/README.rst). M1 and M2 of both sides
-are interdigitated in two-finger units, ABCD ABCD over DCBA DCBA, so all four
-share the array centre, with dummies at the row ends. The footers follow the
-same pattern. The replicas, switches and hold capacitors of side n are the
-mirror image of side p, and vss lines shield the hold lines from the gate
-lines. The GDS is built by `make layout` and never committed.
+Four leaves are drawn, each by one short KLayout script that places the
+kit's SG13_dev cells and wires them (layout/README.rst). Each holds both
+sides, because the match between the sides is what the layout is for. The
+GDS is built by `make layout` and never committed. Their areas are listed
+below.
 
+| Leaf | Size | Area |
+|---|---|---|
+| input_stage | 138.72 x 124.83 µm | 17316 µm² |
+| sampled_mirror | 74.66 x 99.45 µm | 7425 µm² |
+| mirror_output | 85.16 x 103.83 µm | 8842 µm² |
+| tia | 104.36 x 80.03 µm | 8352 µm² |
+| four leaves | | 41935 µm² |
+
+- sampled_mirror: M1 and M2 of both sides in two-finger units, ABCD ABCD
+  over DCBA DCBA, so all four share the array centre, with dummies at the
+  row ends and the footers in the same pattern. The replicas, switches and
+  hold capacitors of side n are the mirror image of side p, and vss lines
+  shield the hold lines from the gate lines.
+- input_stage: the top sources of both sides interdigitated in one row of
+  one-finger units facing the same way, and the Ib1 sinks in two rows of
+  two-finger units whose centroids coincide. M3 and C1 of side n are the
+  mirror image of side p.
+- mirror_output: M4 and M5 of both sides in the core's common-centroid
+  array, the J_sub sinks of the two sides alternating over two rows, the
+  trim sources p n n p, and the two C_X mirrored.
+- tia: each input pair and load mirror a common-centroid row with dummy
+  fingers, the two feedback resistors interdigitated in one row of 9.4 µm
+  segments with end dummies, the feedback capacitors mirrored.
+
+Every testbench reads the drawn leaves as extracted by Magic
+(capacitance only), with the parallel fingers of each device merged back
+into one device by extraction/extract.py, because one device a finger
+tripled the CPU of the transient rows (doc/design_notes.rst, section 34).
+signoff matches these netlists against the schematics. The wires between
+the leaves, which nothing draws yet, are an estimate in the top netlist.
+The bias distribution, the clock driver and the assembled macro are not
+drawn.
+
+![Drawn input stage](doc/input_stage_layout.png)
 ![Drawn sampled mirror](doc/sampled_mirror_layout.png)
+![Drawn mirror output](doc/mirror_output_layout.png)
+![Drawn TIA](doc/tia_layout.png)
 
 ### 1.2 Wake-up sequencer
 
@@ -186,8 +220,8 @@ only by `make plots`, which CI does not run.
 | ngspice 45 with the kit's OSDI models | every testbench |
 | Icarus Verilog 13 | the sequencer in ngspice co-simulation (d_cosim), the real-number model, the sequencer testbench and reset test, the gate-level power-down run |
 | OpenROAD-flow-scripts with OpenROAD and Yosys | the sequencer from RTL to the routed block, its timing and power report |
-| KLayout 0.30 and $PYTHON_EXE with the klayout module | the layout script and its plot |
-| Magic and Netgen | extraction and LVS, run by signoff |
+| KLayout 0.30 and $PYTHON_EXE with the klayout module | the layout scripts, their plots and the flattening before extraction |
+| Magic and Netgen | the extraction that every testbench simulates (extraction/extract.py), and extraction and LVS run by signoff |
 | IHP SG13G2 under $PDK_ROOT | devices, models, PCells, rule decks and the standard cells of the sequencer |
 | Python 3.11 with numpy and pytest | measurement code, model parameters and their tests |
 | matplotlib | the datasheet curves (doc/plots.py) |
@@ -222,7 +256,8 @@ The targets below write records outside CI.
 
 | Target | Record |
 |---|---|
-| make layout | build/gds/sampled_mirror.gds from the layout script |
+| make layout | build/gds/CELL.gds of the four drawn leaves from their scripts |
+| make extracted | build/merged/CELL.spice, the extracted netlists that every testbench reads |
 | make sizing | gm/ID tables in build/sizing |
 | make crossings | each block's short testbenches, ripple and THD at the crossings of the specification's ranges (doc/corners.rst) |
 | make mismatch | thd, ripple and offset with 30 mismatch samples at ss_cold and ff_hot (doc/corners.rst) |
@@ -240,7 +275,8 @@ The folders are listed below.
 | Folder | Contents |
 |---|---|
 | spice/ | analog blocks and the top netlist |
-| layout/ | layout script of the drawn core and its plot |
+| layout/ | layout scripts of the four drawn leaves, their shared primitives and the plot script |
+| extraction/ | Magic extraction of the drawn leaves with parallel fingers merged |
 | rtl/ | wake-up sequencer and the real-number model |
 | flow/ | OpenROAD flow of the sequencer |
 | benches/ | ngspice testbenches and their shared fixture, the model's block runs, the sequencer testbenches |
