@@ -5,15 +5,16 @@ nitcurrentsampler corner record
 1. Runs
 =======
 
-Two records were run outside CI, with the sampled mirror simulated from its
-extracted layout and every other block as a schematic. ``make crossings``
-runs each block's short testbenches, the ripple and the THD testbench once,
-without mismatch, at the crossings of the specification's ranges
-(records/crossings.toml); it was last run on the circuit of commit 3ceab66,
-with signoff 1.6c on 8 cores in about 8 minutes. ``make mismatch`` runs the
-thd, ripple and offset testbenches with 30 fixed-seed mismatch samples at
-ss_cold and ff_hot; it was last run on commit f3b5ff4, before the bias
-start-up, the vb3 leg and the power-down clamps, and took 58 minutes.
+Two records were run outside CI. ``make crossings`` runs each block's
+short testbenches, the ripple and the THD testbench once, without mismatch,
+at the crossings of the specification's ranges (records/crossings.toml); it
+was last run on commit 9b7918f, with the input stage, the sampled mirror,
+the mirror output and the TIA from their extracted layouts and the other
+blocks as schematics, with signoff 1.6c on 8 cores in about 7 minutes.
+``make mismatch`` runs the thd, ripple and offset testbenches with 30
+fixed-seed mismatch samples at ss_cold and ff_hot; it was last run on commit
+f3b5ff4, with only the core drawn and before the bias start-up, the vb3 leg
+and the power-down clamps, and took 58 minutes.
 
 The crossing corners are listed below. Slow and cold is the corner ss_cold
 of the specification itself.
@@ -40,31 +41,37 @@ Figure                     Limit      ss_cold     ff_hot      ff_cold     ss_hot
                                                   _low        _high       _fast       _slow
                                                                           _passives   _passives
 =========================  =========  ==========  ==========  ==========  ==========  ==========
-thd (dBc)                  <= -46     -55.5       -56.2       -67.4       -55.6       -60.1
-sample error (%)           <= 1       0.183       0.158       0.045       0.173       0.105
-ripple error (uA)          <= 0.4     0.00000     0.00000     0.00000     0.00000     0.00000
-offset (uA)                           0.00001     0.00001     0.00002     0.00001     0.00001
+thd (dBc)                  <= -46     -55.3       -56.1       -67.2       -55.6       -60.1
+sample error (%)           <= 1       0.178       0.158       0.047       0.175       0.102
+ripple error (uA)          <= 0.4     0.00003     0.00003     0.00003     0.00003     0.00003
+offset (uA)                           0.00002     0.00002     0.00005     0.00002     0.00003
 noise (uA)                 <= 0.15    0.058       0.062       0.070       0.057       0.063
-noise_sampled (uA)         <= 0.15    0.092       0.102       0.122       0.090       0.104
+noise_sampled (uA)         <= 0.15    0.092       0.101       0.122       0.090       0.104
 wakeup (ns)                <= 1000    458.75      458.75      458.75      458.75      458.75
 wakeup_iref (ns)           <= 1000    458.75      458.75      458.75      458.75      458.75
-settling margin (ns)       >= 50      116.6       83.7        141.9       135.0       85.1
-margin, iref late (ns)     >= 50      117.9       85.3        143.7       137.3       86.5
-powerdown current (uA)     <= 0.5     0.0053      0.111       0.094       0.0076      0.235
+settling margin (ns)       >= 50      111.7       67.6        139.7       141.7       82.8
+margin, iref late (ns)     >= 50      117.7       69.9        142.1       144.8       84.5
+powerdown current (uA)     <= 0.5     0.0061      0.116       0.095       0.0084      0.241
 power-down excursion (mV)  <= 100     12.7        9.4         6.8         14.0        7.7
-wake-up excursion (mV)     <= 100     23.8        22.6        32.8        26.5        26.3
+wake-up excursion (mV)     <= 100     23.8        22.5        32.6        21.6        26.3
 input loop margin (deg)    >= 45      68.7        65.9        59.4        68.2        66.5
-replica loop margin (deg)  >= 45      77.0        76.2        75.3        75.8        76.9
-TIA loop margin (deg)      >= 45      57.0        64.0        56.7        64.0        61.9
-cm loop margin (deg)       >= 45      65.2        79.4        78.7        78.7        80.0
+replica loop margin (deg)  >= 45      76.5        75.8        74.8        75.3        76.6
+TIA loop margin (deg)      >= 45      59.5        61.0        57.1        60.5        64.3
+cm loop margin (deg)       >= 45      65.2        79.3        78.7        78.7        80.0
 headroom (mV)              >= 0       22.1        2.1         68.3        15.4        15.5
 =========================  =========  ==========  ==========  ==========  ==========  ==========
 
-Every row holds at every crossing. The ripple and offset figures are below
-0.5e-5 uA and 2.5e-5 uA, from the extracted core's own asymmetry. The
+Every row holds at every crossing. The ripple and offset figures are about
+3e-5 uA and 5.2e-5 uA at most, from the drawn leaves' own asymmetry. The
 excursions are the largest swing of either input node above vdd or below
 vss, in power-down with the full-scale tone and from the enable edge to
 sample_en. The least headroom, 2.1 mV at ff_hot_low, is Ib1 at +-40 uA.
+
+The least settling margin, 67.6 ns at ff_hot_low, is 16.1 ns less than in
+the crossing run of 3ceab66, when only the core was drawn. Between the CI
+runs of 16096f8 and 9b7918f the settling margin at the specification's own
+corners fell by 0.6 to 4.8 ns. The cause of the larger loss at ff_hot_low
+was not isolated.
 
 3. Headroom with the passives against the transistors
 =====================================================

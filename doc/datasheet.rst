@@ -9,10 +9,10 @@ nitcurrentsampler is a differential current-mode sample-and-hold hard macro
 on IHP SG13G2 for the receive channel of a wearable ultrasound patch. It
 samples a transducer current of ±40 uA full scale at 20 MS/s from 1.2 V and
 presents the held sample as a differential voltage,
-v(outp) - v(outn) = Z_T i, with Z_T = 9.55 kOhm at tt (the model's
-transfer run). Between receive
-frames it powers down, and its wake-up sequencer brings it back in a fixed
-number of clock cycles.
+v(outp) - v(outn) = Z_T i, with Z_T = 9.56 kOhm at tt (the model's
+transfer run by ``make model-typical`` on the circuit of 9b7918f, four
+leaves extracted). Between receive frames it powers down, and its wake-up
+sequencer brings it back in a fixed number of clock cycles.
 
 Each side is a sampled current mirror with fixed node voltages. A regulated
 common-gate PMOS (M3) holds the input node, so the transducer sees no
@@ -36,10 +36,11 @@ falling edge of clk.
    iref → bias_distribution → vbp vbn vb3 vtail vout, common-mode loop → trim
    clk enable rst_n wait_cycles → wakeup_sequencer → bias_en sample_en ready
 
-The sampled mirror of both sides, with its switches, hold capacitors and
-replicas, is drawn common-centroid and simulated from its extracted layout.
-The other analog blocks are simulated as schematics with estimated wire
-loads. The sequencer is synthesised and routed on sg13g2_stdcell.
+The input stages, the sampled mirror, the mirror output and the TIAs are
+drawn, both sides in each leaf and the matched devices common-centroid, and
+simulated from their extracted layouts. The bias distribution and the
+clock driver are simulated as schematics, and the wires between the leaves
+as an estimate. The sequencer is synthesised and routed on sg13g2_stdcell.
 
 2. Pins
 =======
@@ -95,10 +96,12 @@ at ff. ff_hot_low_logic is ff_hot with dvdd at 1.08 V.
 
 The table gives every row of the specification and the rows that the design
 adds, at each corner where the row is run. All figures come from one run of
-``.ci/run`` on a clean clone of commit 16096f8 (2026-12-25), which runs
-``signoff run`` on both configurations in signoff/. Transistor figures are
-ngspice runs with the sampled mirror from its extracted layout (capacitance
-only) and every other block as a schematic (source "extracted core"). Rows
+``.ci/run`` on a clean clone of commit 9b7918f (2026-12-25), which runs
+``signoff run`` on the five configurations in signoff/. Transistor figures
+are ngspice runs with the input stage, the sampled mirror, the mirror output
+and the TIA from their extracted layouts (capacitance only, parallel fingers
+merged) and the bias distribution and clock driver as schematics (source
+"four leaves"). Rows
 with mismatch run 5 fixed-seed samples a corner, 30 for the offset, and the
 worst sample is given. Noise figures are ngspice estimates, because ngspice
 has no periodic noise analysis.
@@ -106,33 +109,33 @@ has no periodic noise analysis.
 ===================================  ===========  ========  ========  ========  ========  ==============
 Characteristic                       Limit        tt        ss_cold   ss_hot    ff_hot    Source
 ===================================  ===========  ========  ========  ========  ========  ==============
-THD, 2.1875 MHz, 40 uA (dBc)         ≤ -46        -59.7     -54.3     -53.8     -59.6     extracted core
-THD stretch (dBc)                    ≤ -54        -59.7                                   extracted core
-Sample error (% of full scale)       ≤ 1          0.11      0.23      0.23      0.12      extracted core
-Offset sigma, 30 samples (uA)        ≤ 1.5        1.12                                    extracted core
-Offset sigma, design row (uA)        ≤ 1.0        1.12                                    extracted core
-Noise, 0.1 to 10 MHz (uA rms)        ≤ 0.15                           0.056               extracted core
-Sampled noise, design row (uA rms)   ≤ 0.15                           0.086               extracted core
-Ripple error, 10 mV at 1 MHz (uA)    ≤ 0.4        0.009     0.036     0.023     0.003     extracted core
-Ripple stretch (uA)                  ≤ 0.13       0.009     0.036     0.023     0.003     extracted core
-Wake-up (ns)                         ≤ 1000       459       459       459       459       extracted core
-Wake-up, iref late, design row (ns)  ≤ 1000       459       459       459       459       extracted core
-Settling margin, design row (ns)     ≥ 50         116.6     116.5     95.8      106.7     extracted core
-Same, iref late, design row (ns)     ≥ 50         118.4     117.9     97.8      108.1     extracted core
-Input excursion in power-down (mV)   ≤ 100        9.9       12.7      14.0      7.7       extracted core
-Same, iref off, design row (mV)      ≤ 100        9.9       12.7      14.0      7.7       extracted core
-Input excursion at wake-up (mV)      ≤ 100        28.1      23.8      20.3      28.8      extracted core
-Same, iref late, design row (mV)     ≤ 100        28.1      23.8      20.3      28.8      extracted core
-Power-down current of vdd (uA)       ≤ 0.5                                      0.239     extracted core
-Active power (mW)                    ≤ 5          3.47                                    extracted core
-Input loop margin (deg)              ≥ 45         65.2      68.7      70.9      63.5      extracted core
-Replica loop margin (deg)            ≥ 45         76.1      77.0      77.0      75.8      extracted core
-TIA loop margin (deg)                ≥ 45         63.0      57.0      70.5      62.8      extracted core
-Common-mode loop margin (deg)        ≥ 45         74.8      65.2      74.3      83.0      extracted core
-Common-mode current into a TIA (uA)  ≤ 4          2.12      1.22      1.66      3.39      extracted core
-Saturation margin, least (mV)        ≥ 0          78.2      22.1      15.4      15.5      extracted core
-Model THD (dBc)                      ≤ -46        -59.9                                   model
-Model against transistors (dB)       ≤ 3          0.86                                    model
+THD, 2.1875 MHz, 40 uA (dBc)         ≤ -46        -59.5     -54.0     -53.7     -59.2     four leaves
+THD stretch (dBc)                    ≤ -54        -59.5                                   four leaves
+Sample error (% of full scale)       ≤ 1          0.12      0.24      0.24      0.14      four leaves
+Offset sigma, 30 samples (uA)        ≤ 1.5        1.10                                    four leaves
+Offset sigma, design row (uA)        ≤ 1.0        1.10                                    four leaves
+Noise, 0.1 to 10 MHz (uA rms)        ≤ 0.15                           0.056               four leaves
+Sampled noise, design row (uA rms)   ≤ 0.15                           0.086               four leaves
+Ripple error, 10 mV at 1 MHz (uA)    ≤ 0.4        0.015     0.048     0.030     0.008     four leaves
+Ripple stretch (uA)                  ≤ 0.13       0.015     0.048     0.030     0.008     four leaves
+Wake-up (ns)                         ≤ 1000       459       459       459       459       four leaves
+Wake-up, iref late, design row (ns)  ≤ 1000       459       459       459       459       four leaves
+Settling margin, design row (ns)     ≥ 50         113.4     111.7     95.2      103.0     four leaves
+Same, iref late, design row (ns)     ≥ 50         115.9     117.7     98.0      104.9     four leaves
+Input excursion in power-down (mV)   ≤ 100        9.9       12.7      14.0      7.7       four leaves
+Same, iref off, design row (mV)      ≤ 100        9.9       12.7      14.0      7.7       four leaves
+Input excursion at wake-up (mV)      ≤ 100        28.0      23.8      20.3      28.7      four leaves
+Same, iref late, design row (mV)     ≤ 100        28.0      23.7      20.3      28.7      four leaves
+Power-down current of vdd (uA)       ≤ 0.5                                      0.241     four leaves
+Active power (mW)                    ≤ 5          3.46                                    four leaves
+Input loop margin (deg)              ≥ 45         65.2      68.7      70.9      63.6      four leaves
+Replica loop margin (deg)            ≥ 45         75.6      76.5      76.6      75.4      four leaves
+TIA loop margin (deg)                ≥ 45         63.3      59.5      70.1      60.1      four leaves
+Common-mode loop margin (deg)        ≥ 45         74.7      65.2      74.3      83.0      four leaves
+Common-mode current into a TIA (uA)  ≤ 4          2.52      1.60      2.09      3.83      four leaves
+Saturation margin, least (mV)        ≥ 0          78.2      22.1      15.4      15.5      four leaves
+Model THD (dBc)                      ≤ -46        -59.8                                   model
+Model against transistors (dB)       ≤ 3          0.81                                    model
 Sequencer testbench failures         ≤ 0          0                                       RTL in Icarus
 Unknown outputs after reset          ≤ 0          0                                       RTL in Icarus
 Route violations                     ≤ 0          0                                       routed block
@@ -141,9 +144,9 @@ Hold slack, worst corner (ns)        ≥ 0          0.134                       
 ===================================  ===========  ========  ========  ========  ========  ==============
 
 With vdd at 1.32 V and dvdd at 1.08 V (ff_hot_low_logic) the THD is
--59.6 dBc and the power-down current 0.238 uA, against 0.239 uA at ff_hot.
+-59.2 dBc and the power-down current 0.240 uA, against 0.241 uA at ff_hot.
 The loop margins, the common-mode current and the saturation margin there
-equal their ff_hot figures, and the settling margin is 106.5 ns (107.9 ns
+equal their ff_hot figures, and the settling margin is 102.8 ns (104.6 ns
 with the reference late).
 
 The sampled-noise row folds the full-band track noise of the hold nodes into
@@ -155,7 +158,10 @@ hold slack are the worse of the flow's slow (1.08 V, 125 C) and fast
 
 Every row of the specification is met at every corner. The design row
 that asks for an offset sigma of 1.0 uA, so that 30 samples show the 1.5 uA
-limit with confidence, misses at 1.12 uA and stands open (design note 29).
+limit with confidence, misses at 1.10 uA and stands open (design notes 29
+and 39); over 100 samples at tt the sigma is 1.26 uA. The least margin of
+the design's own rows is the common-mode current at ff_hot, 3.83 uA against
+4 uA (design note 40).
 The crossings of the specification's ranges and the 30-sample records are
 in the corner record.
 
@@ -220,7 +226,7 @@ drawn by the driver of clk outside the block, so it is listed apart.
 ======================================  ===========  ==========================================
 Current                                 Value        Run
 ======================================  ===========  ==========================================
-vdd, ff_hot                             0.239 uA     powerdown testbench, CI run, extracted core
+vdd, ff_hot                             0.241 uA     powerdown testbench, CI run, four leaves
 dvdd of the routed sequencer            0.305 uA     flow power report, fast library corner
 of which the clock gate's CLK pin       0.276 uA     flow power report
 of which other switching                0.002 uA     flow power report
@@ -238,20 +244,27 @@ oxide on vb3, which is held at vss in power-down (design note 28).
 7. Area
 =======
 
-The area of the drawn core and of the routed sequencer is listed below.
+The area of each drawn leaf, their sum and the area of the routed sequencer
+are listed below, from the bounding boxes that signoff reports in the CI
+run of 9b7918f.
 
 ==============================  ======================  ===============
 Block                           Size                    Area
 ==============================  ======================  ===============
-sampled_mirror, drawn core      74.7 x 99.5 um          7425 um2
+input_stage                     138.72 x 124.83 um      17316 um2
+sampled_mirror                  74.66 x 99.45 um        7425 um2
+mirror_output                   85.16 x 103.83 um       8842 um2
+tia                             104.36 x 80.03 um       8352 um2
+four drawn leaves                                       41935 um2
 wakeup_sequencer, die           96.0 x 98.28 um         9435 um2
 wakeup_sequencer, core          60.48 x 60.48 um        3658 um2
 wakeup_sequencer, cells         82 cells, 11 flops      1256 um2
 ==============================  ======================  ===============
 
 The sequencer's core is set by the platform's power grid, which needs a core
-about 55 um wide, and carries its cells at a third of its area. The other
-analog blocks are not drawn.
+about 55 um wide, and carries its cells at a third of its area. The bias
+distribution and the clock driver are not drawn, nor is the assembled macro
+with its pin frame, so the macro's own area is not known yet.
 
 8. Real-number model
 ====================
@@ -279,31 +292,31 @@ dynamics            AC at -40, 0 and +40 uA, track and hold     gate capacitance
 pedestal            wake-up, then five held levels              pedestal, clock driver delay, bias start-up
 ==================  ==========================================  ===========================================
 
-At tt the model gives -59.91 dBc against -60.77 dBc from the transistors
-on the same 64-point record, an error of 0.86 dB (section 4). The records
+At tt the model gives -59.83 dBc against -60.64 dBc from the transistors
+on the same 64-point record, an error of 0.81 dB (section 4, four leaves
+extracted). The records
 below were run on the model only, with the tt parameters, by
 ``make model-records`` (records/model_records.csv).
 
 ========================================  ====================  ===================
 Record                                    THD                   SFDR
 ========================================  ====================  ===================
-40 uA, 0.31 to 9.69 MHz, 64 points        -70.2 to -53.2 dBc    53.2 dB at worst
-2.1875 MHz, 5 to 45 uA, 64 points         -89.5 to -57.7 dBc    57.7 dB at 45 uA
-40 uA, 2.1924 MHz, 4096 points            -59.88 dBc            59.88 dB
+40 uA, 0.31 to 9.69 MHz, 64 points        -70.0 to -53.2 dBc    53.2 dB at worst
+2.1875 MHz, 5 to 45 uA, 64 points         -89.5 to -57.6 dBc    57.7 dB at 45 uA
+40 uA, 2.1924 MHz, 4096 points            -59.83 dBc            59.83 dB
 ========================================  ====================  ===================
 
 Every record meets the specification's THD limit of -46 dBc. The records
-were run on commit 5f316f0, whose model parameters are those of the circuit
-today. At 9.6875 MHz the transistors read -53.27 dBc on the same record,
-0.10 dB from the model.
+were run with the parameters that ``make model-typical`` took from the
+circuit of 9b7918f with the four leaves extracted. At 9.6875 MHz the
+transistors read -53.20 dBc on the same record, 0.02 dB from the model.
 
 9. Curves
 =========
 
 The spectrum of the held output at tt is shown below, from ``make plots``
-on commit 5f316f0 with the extracted core and without mismatch (THD
--60.8 dBc). The timer pull-downs added after it act only once sample_en is
-up, when the timers have run out.
+on the circuit of 9b7918f with the four leaves extracted and without
+mismatch (THD -60.6 dBc).
 
 .. image:: spectrum_tt.png
 
@@ -313,14 +326,21 @@ from records/model_records.csv.
 .. image:: thd_model_tt.png
 
 The wake-up at tt with a DC input of 20 uA is shown below, from
-``make plots`` on the same commit. The output overshoots as the input loop
+``make plots`` on the same circuit. The output overshoots as the input loop
 takes over near 330 ns and stays within 1 % of full scale of its final
-value from 394 ns, 116.6 ns ahead of sample_en at 510 ns and ready at
+value from 397 ns, 113.4 ns ahead of sample_en at 510 ns and ready at
 610 ns.
 
 .. image:: wakeup_tt.png
 
-The drawn core is shown below, from ``make layout`` and
-layout/plot_layout.py.
+The four drawn leaves are shown below, from ``make layout`` and
+layout/plot_layout.py on 9b7918f: the input stage, the sampled mirror core,
+the mirror output and the TIAs.
+
+.. image:: input_stage_layout.png
 
 .. image:: sampled_mirror_layout.png
+
+.. image:: mirror_output_layout.png
+
+.. image:: tia_layout.png

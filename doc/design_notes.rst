@@ -655,3 +655,59 @@ blocks of 30 samples of the extracted run read 1.36, 1.32 and 0.98 uA
 leaves the offset as it was. The figure of 100 samples also puts the design
 row of 1.0 uA (note 29) further out of reach than the 1.12 uA of the first
 30 samples suggested.
+
+40. Rows that moved with the drawn leaves
+=========================================
+
+Between the clean-clone CI runs of 16096f8 (core extracted, the other
+leaves as schematics) and 9b7918f (all four leaves extracted), every THD
+row moved by 0.41 dB or less and every loop margin by 4.3 % or less. The
+rows below moved by more than 5 %. All of them run with mismatch, and the
+extracted netlists hold other device instances than the schematics, so
+every sample draws other numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 44
+
+   * - Row, worst of 5 samples
+     - 16096f8
+     - 9b7918f
+     - Reading
+   * - Ripple error, ss_cold
+     - 0.036 uA
+     - 0.048 uA
+     - Without mismatch the ripple testbench reads 30 pA with the leaves
+       extracted and 3.5 pA without (ss_cold), so the layout's own
+       asymmetry adds nothing that matters. Over 20 samples the rms reads
+       0.032 uA against 0.024 uA at ss_cold and 0.011 against 0.009 uA at
+       tt (layouts of 152bcfe). The per-sample ripple does not follow the
+       per-sample offset (correlation 0.01 over 20 samples at tt), and
+       the cause of the rise was not isolated further. The row's 0.4 uA
+       and its 0.13 uA stretch hold with a factor of 2.7 or more.
+   * - Sample error, ff_hot
+     - 0.118 %
+     - 0.140 %
+     - Without mismatch the THD testbench at tt reads 0.0963 % with the
+       leaves extracted and 0.0926 % with the core alone, 4 % more from
+       the leaves' wiring; the rest moves with the draw. The limit is 1 %.
+   * - Common-mode current, ff_hot
+     - 3.39 uA
+     - 3.83 uA
+     - Over 20 samples the rms reads 1.12 uA against 1.06 uA at tt and
+       0.59 against 0.53 uA at ss_cold, 6 to 11 % more, and the worst of
+       five moves with the draw. 3.83 uA against the design row's 4 uA is
+       now the least margin of the rows the design adds.
+
+41. Operating points with the drawn leaves
+==========================================
+
+With all four leaves extracted and their fingers merged, the awake
+testbenches still converge by gmin stepping, with one exception in the CI
+run of 9b7918f: the headroom testbench at ss_hot, mismatch sample 3, found
+its +40 uA point only through ngspice's transient fallback, which signoff
+notes. That sample reads 15.61 mV of headroom and 0.22 uA of common-mode
+current, within the spread of the other samples at ss_hot (least headroom
+15.42 mV without mismatch). The cause was not isolated. The testbenches that
+start asleep (thd, offset, ripple, wakeup, pd_excursion) need the fallback
+at some corners, as before.

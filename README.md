@@ -74,8 +74,8 @@ The pins of the macro are listed below.
 Four leaves are drawn, each by one short KLayout script that places the
 kit's SG13_dev cells and wires them (layout/README.rst). Each holds both
 sides, because the match between the sides is what the layout is for. The
-GDS is built by `make layout` and never committed. Their areas are listed
-below.
+GDS is built by `make layout` and never committed. Their bounding boxes are
+listed below, with the area figures of signoff in the CI run of 9b7918f.
 
 | Leaf | Size | Area |
 |---|---|---|
@@ -103,8 +103,9 @@ below.
 
 Every testbench reads the drawn leaves as extracted by Magic
 (capacitance only), with the parallel fingers of each device merged back
-into one device by extraction/extract.py, because one device a finger
-tripled the CPU of the transient rows (doc/design_notes.rst, section 34).
+into one device by extraction/extract.py, because one device a finger would
+have roughly tripled the CPU of the transient rows, an estimate from the
+two leaves first measured (doc/design_notes.rst, section 34).
 signoff matches these netlists against the schematics. The wires between
 the leaves, which nothing draws yet, are an estimate in the top netlist.
 The bias distribution, the clock driver and the assembled macro are not
@@ -151,57 +152,77 @@ on the model alone (records/model_records.csv).
 The datasheet (doc/datasheet.rst) gives every row at every corner, the
 wake-up timing, the area and the main curves. The short table below gives
 the specification's rows and the model and sequencer rows, from
-`signoff run` on both configurations within `.ci/run` on a clean clone of
-commit 16096f8 (signoff 1.6c, 2026-12-25); a clean run of 307c0ee, before a
-comment and the removal of two unused probe sources, gave the same figures. Transistor figures come from
-ngspice with the sampled mirror from its extracted layout (capacitance
-only) and every other block as a schematic. Rows with mismatch run 5
-fixed-seed samples a corner (offset: 30 at tt), and the worst sample is
-given. Noise is an ngspice estimate.
+`signoff run` on the five configurations within `.ci/run` on a clean clone
+of commit 9b7918f (signoff 1.6c, 2026-12-25). Transistor figures come from
+ngspice with the four drawn leaves (input stage, sampled mirror, mirror
+output, TIA) from their extracted layouts (capacitance only, parallel
+fingers merged) and the bias distribution and clock driver as schematics
+("four leaves extracted"). Rows with mismatch run 5 fixed-seed samples a
+corner (offset: 30 at tt), and the worst sample is given. Noise is an
+ngspice estimate.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
-| THD, 2.1875 MHz full scale | ≤ -46 dBc | -53.8 dBc | ss_hot | extracted core |
-| THD stretch | ≤ -54 dBc | -59.7 dBc | tt | extracted core |
-| Offset sigma, 30 samples | ≤ 1.5 µA | 1.12 µA | tt | extracted core |
-| Noise, 0.1 to 10 MHz | ≤ 0.15 µA | 0.056 µA | ss_hot | extracted core |
-| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.036 µA | ss_cold | extracted core |
-| Wake-up | ≤ 1000 ns | 458.75 ns | every corner | extracted core |
-| Wake-up settling margin, design row | ≥ 50 ns | 95.8 ns | ss_hot | extracted core |
-| Power-down current of vdd | ≤ 0.5 µA | 0.239 µA | ff_hot | extracted core |
-| Input excursion in power-down, design row | ≤ 100 mV | 14.0 mV | ss_hot | extracted core |
-| Saturation margin, design row | ≥ 0 mV | 15.4 mV | ss_hot | extracted core |
-| Active power | ≤ 5 mW | 3.47 mW | tt | extracted core |
-| Model THD | ≤ -46 dBc | -59.9 dBc | tt | model |
-| Model against transistors | ≤ 3 dB | 0.86 dB | tt | model |
+| THD, 2.1875 MHz full scale | ≤ -46 dBc | -53.7 dBc | ss_hot | four leaves extracted |
+| THD stretch | ≤ -54 dBc | -59.5 dBc | tt | four leaves extracted |
+| Offset sigma, 30 samples | ≤ 1.5 µA | 1.10 µA | tt | four leaves extracted |
+| Noise, 0.1 to 10 MHz | ≤ 0.15 µA | 0.056 µA | ss_hot | four leaves extracted |
+| Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.048 µA | ss_cold | four leaves extracted |
+| Wake-up | ≤ 1000 ns | 458.75 ns | every corner | four leaves extracted |
+| Wake-up settling margin, design row | ≥ 50 ns | 95.2 ns | ss_hot | four leaves extracted |
+| Power-down current of vdd | ≤ 0.5 µA | 0.241 µA | ff_hot | four leaves extracted |
+| Input excursion in power-down, design row | ≤ 100 mV | 14.0 mV | ss_hot | four leaves extracted |
+| Saturation margin, design row | ≥ 0 mV | 15.4 mV | ss_hot | four leaves extracted |
+| Active power | ≤ 5 mW | 3.46 mW | tt | four leaves extracted |
+| Model THD | ≤ -46 dBc | -59.8 dBc | tt | model |
+| Model against transistors | ≤ 3 dB | 0.81 dB | tt | model |
 | Sequencer testbench failures, unknown outputs after reset | 0 | 0, 0 | | RTL in Icarus |
 | Route violations, setup and hold slack | 0, ≥ 0, ≥ 0 | 0, 23.27 ns, 0.134 ns | slow and fast | routed block |
 
-Both configurations end as follows. sampled_mirror ends SIGNOFF PASS, with
-zero DRC errors, an LVS match, its THD row at every corner on the extracted
-core, and the planted layout fault (one M2 unit on the memory gate) caught
-by LVS. nitcurrentsampler ends SIGNOFF OPEN, which is not a sign-off. Every
-row of the specification is met there, and the three planted faults are
-caught: C1 drawn with a decimal slip fails the input loop margin, M3r on
-the wrong bias fails the wake-up row, and a minimum wait one short fails the
-sequencer testbench. The design row that asks for an offset sigma of 1.0 uA,
-so that 30 samples show the 1.5 uA limit with confidence, misses at 1.12 uA
-and stands in signoff/pending with its best figure.
+The configurations end as follows. Each drawn leaf ends SIGNOFF PASS in its
+own configuration, with zero DRC errors, an LVS match, its extraction and
+its row at tt, ss_cold, ss_hot and ff_hot on the extracted leaf with every
+other block as a schematic. Those rows and the wiring capacitance of each
+leaf are listed below.
+
+| Configuration | Row on the extracted leaf | Limit | tt | ss_cold | ss_hot | ff_hot | Wiring |
+|---|---|---|---|---|---|---|---|
+| input_stage | input loop margin | ≥ 45 deg | 65.2 | 68.7 | 70.9 | 63.5 | 617 fF |
+| sampled_mirror | THD | ≤ -46 dBc | -60.7 | -55.4 | -54.6 | -60.8 | 385 fF |
+| mirror_output | replica loop margin | ≥ 45 deg | 76.4 | 77.2 | 77.3 | 76.1 | 392 fF |
+| tia | TIA loop margin | ≥ 45 deg | 60.2 | 55.2 | 67.5 | 59.1 | 449 fF |
+
+In sampled_mirror the planted layout fault (one M2 unit on the memory
+gate) is caught by LVS. nitcurrentsampler ends SIGNOFF OPEN, which is not a
+sign-off. Every row of the specification is met there, and the three
+planted faults are caught: C1 drawn and entered with a decimal slip fails
+the input loop margin on the extracted input stage, M3r on the wrong bias
+fails the wake-up row, and a minimum wait one short fails the sequencer
+testbench. The design row that asks for an offset sigma of 1.0 uA, so that
+30 samples show the 1.5 uA limit with confidence, misses at 1.10 uA and
+stands in signoff/pending with its best figure; over 100 samples the sigma
+is 1.26 uA (doc/design_notes.rst, section 39). The rows that moved by more
+than 5 % when the leaves were drawn are explained in section 40 of the
+design notes.
 
 The wakeup testbench prints, beside the wake-up figure, the time at which
 the output settles within 1 % of full scale of its final value and its
-margin to the rise of sample_en: 95.8 ns or more at every corner, 97.8 ns
+margin to the rise of sample_en: 95.2 ns or more at every corner, 98.0 ns
 or more with the reference off until enable. The minimum wait of six
-cycles is set by the full-scale input of +40 uA, where the margin reads
-70.7 ns or more (doc/design_notes.rst, section 26).
+cycles is set by the full-scale input of +40 uA, where the margin read
+70.7 ns or more on 3ceab66, before the leaves were drawn
+(doc/design_notes.rst, section 26).
 
 The initial operating point of the testbenches that start asleep (thd,
 offset, ripple, wakeup, pd_excursion) converges at some corners only
 through ngspice's transient fallback, which signoff notes. The sequencer is
 reset by rst_n after it. The small-signal testbenches, which start awake,
-converge by gmin stepping (doc/design_notes.rst, section 32).
+converge by gmin stepping, except one point of one mismatch sample of the
+headroom testbench (doc/design_notes.rst, sections 32 and 41).
 
-The saturation margin holds at every crossing of the specification's ranges
+Every row holds at every crossing of the specification's ranges in the
+crossing run of 9b7918f with the four leaves extracted, the least headroom
+being 2.1 mV and the least settling margin 67.6 ns, both at ff_hot_low
 (doc/corners.rst). The specification's own measurement of LU.b and the
 wide-metal spacing rules and the offset design row stand in signoff/pending,
 and CI prints that list.
@@ -232,8 +253,8 @@ That verdict is not a sign-off.
 ## 4. Use
 
 Two commands do all set-up. The first runs the main job, the THD testbench at
-typical on the extracted core, and prints THD and the sample error. The
-second runs the pytest cases and then the whole sign-off of both
+typical on the four extracted leaves, and prints THD and the sample error.
+The second runs the pytest cases and then the whole sign-off of the five
 configurations.
 
 ```
@@ -241,16 +262,18 @@ make thd
 make test
 ```
 
-`.ci/run` installs the packages, builds the sequencer and the layout, and
-runs `make test`. The whole run must stay at or under 100 CPU-minutes (user
-and system), because a project machine may have only 2 cores and a CI run
-over 120 minutes does not land. On a clean clone of 16096f8 with an empty
-HOME it took 87.0 CPU-minutes (5164 s user, 53 s system) and 13.9 minutes
-wall (835 s) on 8 cores, as measured by `time` (90.7 CPU-minutes for
-307c0ee). By the times of the run folders of 307c0ee, the transient
-testbenches that run with mismatch take most of it: thd 25 runs of about
-65 s and ripple 20 runs of about 37 s. An older per-testbench share is in
-doc/corners.rst, section 5.
+`.ci/run` installs the packages, builds the sequencer, the four layouts and
+their extracted netlists, and runs `make test`. The whole run must stay at
+or under 100 CPU-minutes (user and system), because a project machine may
+have only 2 cores and a CI run over 120 minutes does not land. On a clean
+clone of 9b7918f with an empty HOME it took 73.7 CPU-minutes (4353 s user,
+67 s system) and 12.8 minutes wall (769 s) on 8 cores, as measured by
+`time`. The merge of each drawn device's fingers keeps the transient
+testbenches at their cost with the leaves as schematics: the THD testbench
+at tt without mismatch took 73 s of CPU with all four leaves extracted,
+against 111 s with only two leaves extracted one device a finger
+(doc/design_notes.rst, section 34). Most of the run is still the transient
+testbenches with mismatch, thd (25 runs) and ripple (20 runs).
 
 The targets below write records outside CI.
 
