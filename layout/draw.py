@@ -153,6 +153,15 @@ class Drawing:
         self.box("GatPoly", gates[0][0], y, gates[-1][1], y + BAR_HEIGHT)
         return y + BAR_HEIGHT / 2
 
+    def gate_plate(self, device, gates, above):
+        """Poly bar with a contact on every gate and Metal1 along it."""
+        y = self.gate_bar(device, gates, above)
+        for gate in gates:
+            self.via("GatPoly", "Metal1", centre_of(gate), y)
+        if len(gates) > 1:
+            self.box("Metal1", gates[0][0], y - CONTACT / 2, gates[-1][1], y + CONTACT / 2)
+        return y
+
     def gate_stub(self, part, above, sign, line_y):
         """Gate bar, and a Metal1 stub from the finger toward the side's own
         spines (sign -1 for side p) to a Metal2 gate line. Returns its x."""

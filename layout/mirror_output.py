@@ -176,11 +176,7 @@ def footer(drawing, spines, bottom):
     spines.tap("jss", -drawing.sign, jss_y)
 
     # enable gates on one Metal1 line below the row, on to the axis
-    bar_y = drawing.gate_bar(part, part.gates, above=False)
-    for gate in part.gates:
-        drawing.via("GatPoly", "Metal1", centre_of(gate), bar_y)
-    drawing.box("Metal1", part.gates[0][0], bar_y - CONTACT / 2,
-                part.gates[-1][1], bar_y + CONTACT / 2)
+    bar_y = drawing.gate_plate(part, part.gates, above=False)
     drawing.via("Metal1", "Metal2", part.gates[-1][1] - 0.2, bar_y)
     drawing.hline("Metal2", part.gates[-1][1] - 0.2, 0, bar_y, width=GATE_WIDTH)
     return part.top, bar_y
@@ -207,9 +203,7 @@ def sink_array(drawing, spines, bottom):
                 net = drain if index % 2 else source
                 drawing.strip_via(strip, track_y[net])
                 runs[net].append(strip)
-            bar_y = drawing.gate_bar(part, part.gates, above=(row == 0))
-            for gate in part.gates:
-                drawing.via("GatPoly", "Metal1", centre_of(gate), bar_y)
+            bar_y = drawing.gate_plate(part, part.gates, above=(row == 0))
             bars.append((part.gates[0][0], part.gates[-1][1], bar_y))
         for net, xs in runs.items():
             spines.run(net, xs, track_y[net])
@@ -271,9 +265,7 @@ def trim_row(drawing, spines, bottom):
         drawing.strip_via(part.strips[1], track_y[drain])
         runs[drain].append(part.strips[1])
         sources_to_tie(drawing, part, bottom, -1)
-        bar_y = drawing.gate_bar(part, part.gates, above=True)
-        for gate in part.gates:
-            drawing.via("GatPoly", "Metal1", centre_of(gate), bar_y)
+        bar_y = drawing.gate_plate(part, part.gates, above=True)
         bars.append((part.gates[0][0], part.gates[-1][1], bar_y))
     for net, xs in runs.items():
         spines.run(net, xs, track_y[net])

@@ -322,11 +322,7 @@ def replica_row(drawing, spines, base):
     drawing.via("Metal1", "Metal2", stub_x, vbn_y)
 
     # sink footer gates to its enable spine
-    bar_y = drawing.gate_bar(footer, footer.gates, above=True)
-    for gate in footer.gates:
-        drawing.via("GatPoly", "Metal1", centre_of(gate), bar_y)
-    drawing.box("Metal1", footer.gates[0][0], bar_y - CONTACT / 2,
-                footer.gates[-1][1], bar_y + CONTACT / 2)
+    bar_y = drawing.gate_plate(footer, footer.gates, above=True)
     drawing.via("Metal1", "Metal2", footer.gates[0][0] + 0.2, bar_y)
     drawing.hline("Metal2", footer.gates[0][0] + 0.2, spines.x("enable", -1), bar_y,
                   width=GATE_WIDTH)

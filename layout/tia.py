@@ -107,15 +107,6 @@ class TiaDrawing(RoleDrawing):
 
     devices = DEVICES
 
-    def gate_plate(self, device, gates, above):
-        """Poly bar with a contact on every gate and Metal1 along it."""
-        y = self.gate_bar(device, gates, above)
-        for gate in gates:
-            self.via("GatPoly", "Metal1", centre_of(gate), y)
-        if len(gates) > 1:
-            self.box("Metal1", gates[0][0], y - CONTACT / 2, gates[-1][1], y + CONTACT / 2)
-        return y
-
     def track(self, xs, y, reach=None, width=TRACK_WIDTH):
         """Metal2 line over strips, with a via on each of xs."""
         for x in xs:
