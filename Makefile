@@ -127,13 +127,13 @@ test: pytest signoff
 # Records outside CI
 # ----------------------------------------------------------------------------
 # Ripple at tt on a copy whose side p M5 is 2% wider, to show that the ripple
-# figure moves with a mismatch between the sides.
-ripple-asymmetry: cosim extracted
+# figure moves with a mismatch between the sides. The patch widens M5 in the
+# schematic only, so every block runs as its schematic here.
+ripple-asymmetry: cosim
 	rm -rf build/asymmetry && mkdir -p build/asymmetry
 	git archive HEAD | tar -x -C build/asymmetry
-	mkdir -p build/asymmetry/build && cp -r build/gds build/merged build/asymmetry/build/
 	cd build/asymmetry && patch -p1 < ../../tests/cases/m5_asymmetry.patch
-	cd build/asymmetry && $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples 0 \
+	cd build/asymmetry && $(SIGNOFF) sim $(CONFIG) ripple --corner tt --samples 0 --schematic \
 	  | tee ../ripple_asymmetry.log
 
 # Each block's shortest testbenches, and the whole macro, once at the

@@ -284,7 +284,7 @@ The targets below write records outside CI.
 | make sizing | gm/ID tables in build/sizing |
 | make crossings | each block's short testbenches, ripple and THD at the crossings of the specification's ranges (doc/corners.rst) |
 | make mismatch | thd, ripple and offset with 30 mismatch samples at ss_cold and ff_hot (doc/corners.rst) |
-| make ripple-asymmetry | ripple at tt on a copy whose side p M5 is 2 % wider |
+| make ripple-asymmetry | ripple at tt on a copy whose side p M5 is 2 % wider in the schematic, every block as its schematic |
 | make sequencer-bench | the sequencer testbench and reset test, as the sequencer row runs them |
 | make sequencer-flow | the routed sequencer in build/flow, as the sequencer_flow row runs it |
 | make model-typical | the model testbench at tt, keeping its parameters in rtl/nitcurrentsampler_model_tt.svh |
