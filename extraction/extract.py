@@ -62,13 +62,15 @@ def flatten(gds, cell, target):
 
 def extract(cell, gds, schematic, folder, target):
     folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    target.unlink(missing_ok=True)
     flatten(gds, cell, folder / f"{cell}.gds")
     (folder / "extract.tcl").write_text(MAGIC_SCRIPT.format(gds=f"{cell}.gds", cell=cell))
     with (folder / "extract.log").open("w") as log:
         result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGIC_RC),
                                  "extract.tcl"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    netlist = folder / f"{cell}.spice"
     if result.returncode != 0 or not netlist.is_file():
         raise NetlistError(f"Magic failed on {cell}, see {folder / 'extract.log'}")
 
