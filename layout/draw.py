@@ -153,6 +153,11 @@ class Drawing:
         self.box("GatPoly", gates[0][0], y, gates[-1][1], y + BAR_HEIGHT)
         return y + BAR_HEIGHT / 2
 
+    def to_tie(self, strip, edge, toward, gap):
+        """Metal1 from a strip end across the gap into the tie."""
+        self.box("Metal1", strip - CONTACT / 2, edge - toward * 0.2,
+                 strip + CONTACT / 2, edge + toward * (gap + 0.1))
+
     def gate_plate(self, device, gates, above):
         """Poly bar with a contact on every gate and Metal1 along it."""
         y = self.gate_bar(device, gates, above)

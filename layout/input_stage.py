@@ -109,10 +109,6 @@ class StageDrawing(RoleDrawing):
         """Metal1 along a gate bar, over its contacts."""
         self.box("Metal1", x1 - 0.13, y - CONTACT / 2, x2 + 0.13, y + CONTACT / 2)
 
-    def to_tie(self, strip, edge, toward, gap):
-        """Metal1 from a strip end across the gap into the tie."""
-        self.box("Metal1", strip - CONTACT / 2, edge - toward * 0.2,
-                 strip + CONTACT / 2, edge + toward * (gap + 0.1))
 
 
 class Spines:

@@ -146,8 +146,7 @@ def island_row(drawing, role, pattern, y, toward):
 def sources_to_tie(drawing, part, edge, toward, gap=TIE_GAP):
     """Outer strips of a two-finger unit down to its tie on Metal1."""
     for strip in (part.strips[0], part.strips[-1]):
-        drawing.box("Metal1", strip - CONTACT / 2, edge - toward * 0.2,
-                    strip + CONTACT / 2, edge + toward * (gap + 0.1))
+        drawing.to_tie(strip, edge, toward, gap)
 
 
 def track_rows(tracks, row):
@@ -170,8 +169,7 @@ def footer(drawing, spines, bottom):
             drawing.strip_via(strip, jss_y)
             drains.append(strip)
         else:
-            drawing.box("Metal1", strip - CONTACT / 2, part.top - 0.2,
-                        strip + CONTACT / 2, part.top + HV_TIE_GAP + 0.1)
+            drawing.to_tie(strip, part.top, 1, HV_TIE_GAP)
     drawing.hline("Metal2", spines.x("jss", -1), drains[-1], jss_y)
     spines.tap("jss", -drawing.sign, jss_y)
 

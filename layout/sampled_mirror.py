@@ -116,12 +116,6 @@ class CoreDrawing(RoleDrawing):
 
     devices = DEVICES
 
-    def tie_strip(self, strip, edge, toward):
-        """Metal1 from a strip end across the thick-oxide tie gap."""
-        overlap = 0.2
-        self.box("Metal1", strip - CONTACT / 2, edge - toward * overlap,
-                 strip + CONTACT / 2, edge + toward * (HV_TIE_GAP + 0.1))
-
 
 # ----------------------------------------------------------------------------
 # Memory array
@@ -234,7 +228,7 @@ def footer_array(drawing, spines, bottom):
                 drawing.strip_via(strip, track_y[net])
                 runs[net].append(strip)
             else:
-                drawing.tie_strip(strip, edge, toward)
+                drawing.to_tie(strip, edge, toward, HV_TIE_GAP)
         for net, xs in runs.items():
             spines.run(net, xs, track_y[net])
 
