@@ -154,10 +154,10 @@ wake-up timing, the area and the main curves. The short table below gives
 the specification's rows and the model and sequencer rows, from
 `signoff run` on the five configurations within `.ci/run` on a clean clone
 of commit 9b7918f (signoff 1.6c, 2026-12-25). Clean runs of the later
-commits 617a21e, 3bb3408 and 7d1d1a4, which changed the model's defaults,
-documents, one record target, one shared drawing primitive (with the same
-geometry) and the clean-up before extraction, gave the same figures within
-0.011 dB and 0.001 %.
+commits 617a21e, 3bb3408, 7d1d1a4 and db87032, which changed the model's
+defaults, documents, one record target, two shared drawing primitives (with
+the same geometry) and the clean-up before extraction, gave the same figures
+within 0.011 dB and 0.001 %.
 Transistor figures come from
 ngspice with the four drawn leaves (input stage, sampled mirror, mirror
 output, TIA) from their extracted layouts (capacitance only, parallel
@@ -271,10 +271,10 @@ make test
 their extracted netlists, and runs `make test`. The whole run must stay at
 or under 100 CPU-minutes (user and system), because a project machine may
 have only 2 cores and a CI run over 120 minutes does not land. On a clean
-clone of 7d1d1a4 with an empty HOME it took 67.7 CPU-minutes (3999 s user,
-62 s system) and 11.6 minutes wall (699 s) on 8 cores, as measured by
-`time`; clean runs of 9b7918f, 617a21e and 3bb3408 took 73.7, 75.6 and 71.1
-CPU-minutes. The merge of each drawn device's fingers keeps the transient
+clone of db87032 with an empty HOME it took 64.1 CPU-minutes (3789 s user,
+59 s system) and 11.0 minutes wall (659 s) on 8 cores, as measured by
+`time`; clean runs of 9b7918f, 617a21e, 3bb3408 and 7d1d1a4 took 73.7, 75.6,
+71.1 and 67.7 CPU-minutes. The merge of each drawn device's fingers keeps the transient
 testbenches at their cost with the leaves as schematics: the THD testbench
 at tt without mismatch took 73 s of CPU with all four leaves extracted,
 against 111 s with only two leaves extracted one device a finger
