@@ -9,8 +9,9 @@ DRAWN          := input_stage sampled_mirror mirror_output tia
 LEAF_CONFIGS   := $(foreach cell,$(DRAWN),signoff/$(cell).toml)
 SG13G2_VERILOG ?= $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 COSIM          := build/cosim/wakeup_sequencer.vvp
+SEQUENCER_CELLS := build/sequencer/wakeup_sequencer_cells.spice
 
-.PHONY: all cosim sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout extracted \
+.PHONY: all cosim sequencer-cells sizing thd test pytest signoff ripple-asymmetry crossings mismatch clean layout extracted \
         sequencer-bench sequencer-flow model-records model-typical plots
 
 all: cosim
@@ -58,6 +59,13 @@ sequencer-bench:
 # figures on stdout.
 sequencer-flow:
 	PYTHON=$(PYTHON) bash flow/run.sh
+
+# The powerdown testbench runs the routed block on the kit's transistor
+# netlists of its cells.
+sequencer-cells: $(SEQUENCER_CELLS)
+
+$(SEQUENCER_CELLS): rtl/wakeup_sequencer.sv $(wildcard flow/*)
+	PYTHON=$(PYTHON) bash flow/run.sh cells
 
 # ----------------------------------------------------------------------------
 # Drawn leaves
@@ -117,7 +125,7 @@ thd: cosim extracted
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim extracted
+signoff: cosim sequencer-cells extracted
 	$(SIGNOFF) run $(CONFIG)
 	for config in $(LEAF_CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
@@ -142,7 +150,7 @@ ripple-asymmetry: cosim
 CROSSING_CORNERS := ss_cold,ff_hot_low,ff_cold_high,ss_hot_fast_passives,ff_hot_slow_passives
 CROSSING_BENCHES := headroom input_loop replica_loop tia_loop cm_loop offset wakeup powerdown pd_excursion noise ripple thd
 
-crossings: cosim extracted
+crossings: cosim sequencer-cells extracted
 	mkdir -p build
 	$(SIGNOFF) sim records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --out build/crossings | tee build/crossings.log

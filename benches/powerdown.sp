@@ -1,14 +1,13 @@
 powerdown testbench of nitcurrentsampler
 * ============================================================================
-* powerdown.sp  vdd current after enable falls, clock running
+* powerdown.sp  vdd and dvdd current after enable falls, clock running
 * ============================================================================
 
 .include open_top.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
 .param wait_code=0
-.include ../spice/wakeup_sequencer_cosim.spice
-.include sequencer.spice
+.include sequencer_cells.spice
 
 * Each block takes vdd through its own ammeter.
 vbias_meter   vdd vdd_bias   dc 0
@@ -28,13 +27,11 @@ venable enable 0 pwl(0 0 100n 0 100.2n {dvdd} 1100n {dvdd} 1100.2n 0)
 * The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
 * from the 0.5 ns print step to 2 ns, so the step grows between clock edges.
 .option method=gear reltol=1e-4 chgtol=1e-13
-.save v(clk) i(vsupply) i(vbias_meter) i(vclock_meter) i(vinput_meter) i(vmirror_meter)
+.save v(clk) i(vsupply) i(vdigital) i(vbias_meter) i(vclock_meter) i(vinput_meter) i(vmirror_meter)
 +     i(vtia_meter) v(bias_en) v(gate_p) v(xdut.xcore.hold_p) v(x_p)
 
 .control
 set num_threads=1
-setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
-shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
 tran 0.5n 11100n 0 2n
 
 * awake before, and in power-down after, in A and V
@@ -53,8 +50,14 @@ meas tran gate_p_last find v(gate_p) at=11100n
 meas tran hold_p_last find v(xdut.xcore.hold_p) at=11100n
 meas tran load_gate_p_last find v(x_p) at=11100n
 meas tran supply_current avg i(vsupply) from=9100n to=11100n
+meas tran logic_current avg i(vdigital) from=9100n to=11100n
 
+* vdd feeds the analog blocks, dvdd the sequencer
 let idd = -1e6 * supply_current
+let idd_dvdd = -1e6 * logic_current
+let idd_total = idd + idd_dvdd
 echo "idd_ua = $&idd"
+echo "idd_dvdd_ua = $&idd_dvdd"
+echo "idd_total_ua = $&idd_total"
 .endc
 .end

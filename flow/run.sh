@@ -10,12 +10,21 @@ FLOW_HOME="${FLOW_HOME:-/opt/orfs/flow}"
 PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
 PYTHON="${PYTHON:-python3}"
 
-WORK=build/flow
+# "cells" runs the stock flow alone into build/sequencer and writes the routed
+# netlist on the kit's cell netlists there, for the transistor testbenches.
+MODE="${1:-figures}"
+case "$MODE" in
+  figures) WORK=build/flow ;;
+  cells)   WORK=build/sequencer ;;
+  *)       echo "usage: run.sh [figures|cells]" >&2; exit 2 ;;
+esac
+
 PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2"
 RESULTS="$WORK/results/ihp-sg13g2/wakeup_sequencer/base"
 TIMING="$WORK/timing"
 POWERDOWN="$WORK/powerdown"
 CELL_VERILOG="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+CELL_SPICE="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SLOW_LIBERTY="$PLATFORM_DIR/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
 FAST_LIBERTY="$PLATFORM_DIR/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
 
@@ -27,7 +36,7 @@ for tool in make openroad yosys klayout iverilog vvp "$PYTHON"; do
   command -v "$tool" > /dev/null || { echo "run.sh: missing tool $tool" >&2; exit 1; }
 done
 for file in "$FLOW_HOME/Makefile" "$SLOW_LIBERTY" "$FAST_LIBERTY" "$PLATFORM_DIR/rcx_patterns.rules" \
-            "$CELL_VERILOG/sg13g2_stdcell.v" "$CELL_VERILOG/sg13g2_udp.v"; do
+            "$CELL_VERILOG/sg13g2_stdcell.v" "$CELL_VERILOG/sg13g2_udp.v" "$CELL_SPICE"; do
   [ -f "$file" ] || { echo "run.sh: missing file $file" >&2; exit 1; }
 done
 
@@ -44,7 +53,7 @@ step() {
 }
 
 rm -rf "$WORK"
-mkdir -p "$TIMING" "$POWERDOWN"
+mkdir -p "$WORK"
 
 # ----------------------------------------------------------------------------
 # Stock flow
@@ -54,6 +63,12 @@ mkdir -p "$TIMING" "$POWERDOWN"
 step "$WORK/flow.log" env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
   make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$WORK" \
   FLOW_HOME="$FLOW_HOME" NUM_CORES=2 finish
+
+if [ "$MODE" = cells ]; then
+  "$PYTHON" -m flow.spice_netlist "$RESULTS/6_final.v" "$CELL_SPICE" "$WORK/wakeup_sequencer_cells.spice"
+  exit 0
+fi
+mkdir -p "$TIMING" "$POWERDOWN"
 
 # ----------------------------------------------------------------------------
 # Power-down activity

@@ -1,0 +1,10 @@
+* ============================================================================
+* sequencer_pins.spice  reset and wait inputs of the sequencer
+* ============================================================================
+
+* wait_code comes from the deck
+vreset     rst_n 0 pwl(0 0 20n 0 20.2n {dvdd})
+vwait0     wait0 0 dc {dvdd * (wait_code - 2 * floor(wait_code / 2))}
+vwait1     wait1 0 dc {dvdd * (floor(wait_code / 2) - 2 * floor(wait_code / 4))}
+vwait2     wait2 0 dc {dvdd * (floor(wait_code / 4) - 2 * floor(wait_code / 8))}
+vwait3     wait3 0 dc {dvdd * floor(wait_code / 8)}
