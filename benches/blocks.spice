@@ -12,3 +12,4 @@
 .include ../spice/bias_distribution.spice
 .include ../spice/tia.spice
 .include ../spice/clock_driver.spice
+.include ../spice/sequencer_switch.spice

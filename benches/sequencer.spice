@@ -6,5 +6,5 @@
 * compiled sequencer into its run folder before the transient.
 
 .include sequencer_pins.spice
-xsequencer clk rst_n enable wait0 wait1 wait2 wait3 bias_en sample_en ready dvdd 0
+xsequencer clk core_rst_n enable wait0 wait1 wait2 wait3 bias_en sample_en ready core_vdd 0
 +          wakeup_sequencer_cosim

@@ -7,8 +7,5 @@
 
 .include ../build/sequencer/wakeup_sequencer_cells.spice
 .include sequencer_pins.spice
-xsequencer clk rst_n enable wait0 wait1 wait2 wait3 bias_en sample_en ready dvdd 0
+xsequencer clk core_rst_n enable wait0 wait1 wait2 wait3 bias_en sample_en ready core_vdd 0
 +          wakeup_sequencer_cells
-
-* ready load, as the flow's output constraint
-cready     ready 0 50f

@@ -22,8 +22,6 @@ esac
 PLATFORM_DIR="$FLOW_HOME/platforms/ihp-sg13g2"
 RESULTS="$WORK/results/ihp-sg13g2/wakeup_sequencer/base"
 TIMING="$WORK/timing"
-POWERDOWN="$WORK/powerdown"
-CELL_VERILOG="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 CELL_SPICE="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SLOW_LIBERTY="$PLATFORM_DIR/lib/sg13g2_stdcell_slow_1p08V_125C.lib"
 FAST_LIBERTY="$PLATFORM_DIR/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
@@ -32,11 +30,11 @@ FAST_LIBERTY="$PLATFORM_DIR/lib/sg13g2_stdcell_fast_1p32V_m40C.lib"
 # Tools and inputs
 # ----------------------------------------------------------------------------
 
-for tool in make openroad yosys klayout iverilog vvp "$PYTHON"; do
+for tool in make openroad yosys klayout "$PYTHON"; do
   command -v "$tool" > /dev/null || { echo "run.sh: missing tool $tool" >&2; exit 1; }
 done
 for file in "$FLOW_HOME/Makefile" "$SLOW_LIBERTY" "$FAST_LIBERTY" "$PLATFORM_DIR/rcx_patterns.rules" \
-            "$CELL_VERILOG/sg13g2_stdcell.v" "$CELL_VERILOG/sg13g2_udp.v" "$CELL_SPICE"; do
+            "$CELL_SPICE"; do
   [ -f "$file" ] || { echo "run.sh: missing file $file" >&2; exit 1; }
 done
 
@@ -68,26 +66,16 @@ if [ "$MODE" = cells ]; then
   "$PYTHON" -m flow.spice_netlist "$RESULTS/6_final.v" "$CELL_SPICE" "$WORK/wakeup_sequencer_cells.spice"
   exit 0
 fi
-mkdir -p "$TIMING" "$POWERDOWN"
-
-# ----------------------------------------------------------------------------
-# Power-down activity
-# ----------------------------------------------------------------------------
-
-step "$POWERDOWN/compile.log" iverilog -g2012 -s powerdown_tb -o "$POWERDOWN/powerdown.vvp" \
-  flow/powerdown_tb.v "$RESULTS/6_final.v" \
-  -l "$CELL_VERILOG/sg13g2_udp.v" -l "$CELL_VERILOG/sg13g2_stdcell.v"
-step "$POWERDOWN/simulation.log" vvp -n "$POWERDOWN/powerdown.vvp" +vcd="$POWERDOWN/powerdown.vcd"
 
 # ----------------------------------------------------------------------------
 # Timing at each corner
 # ----------------------------------------------------------------------------
 
 # One corner is loaded in each session, as at sign-off.
+mkdir -p "$TIMING"
 timing() {
   local corner="$1" liberty="$2" scale="$3"
-  shift 3
-  step "$TIMING/$corner.log" env "$@" \
+  step "$TIMING/$corner.log" env \
     SEQUENCER_CORNER="$corner" SEQUENCER_LIBERTY="$liberty" SEQUENCER_RC_SCALE="$scale" \
     SEQUENCER_RESULTS="$RESULTS" SEQUENCER_OUTPUT="$TIMING" SEQUENCER_SDC=flow/constraint.sdc \
     SEQUENCER_RCX_RULES="$PLATFORM_DIR/rcx_patterns.rules" \
@@ -95,11 +83,10 @@ timing() {
 }
 
 timing slow "$SLOW_LIBERTY" 1.11
-timing fast "$FAST_LIBERTY" 0.89 \
-  SEQUENCER_VCD="$POWERDOWN/powerdown.vcd" SEQUENCER_VCD_SCOPE=powerdown_tb/dut
+timing fast "$FAST_LIBERTY" 0.89
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 
-"$PYTHON" -m measurement.flow_report "$WORK" "$FAST_LIBERTY"
+"$PYTHON" -m measurement.flow_report "$WORK"

@@ -88,6 +88,13 @@ def write_netlist(instances, cells):
     lines = ["* wakeup_sequencer_cells: written by flow/spice_netlist.py from the routed netlist",
              "",
              ".subckt wakeup_sequencer_cells " + " ".join(spice_name(p) for p in PORTS + SUPPLIES)]
+    names = {}
+    for _, name, pins in instances:
+        for net in pins.values():
+            node = spice_name(net)
+            if names.setdefault(node, net.strip()) != net.strip():
+                raise NetlistError(f"{name}: nets {names[node]} and {net.strip()} both become {node}")
+
     used = []
     for index, (cell, name, pins) in enumerate(instances):
         if cell not in cells:

@@ -1,5 +1,5 @@
 # ============================================================================
-# timing.tcl  routed timing, area and power at one corner
+# timing.tcl  routed timing and area at one corner
 # ============================================================================
 
 set corner  $::env(SEQUENCER_CORNER)
@@ -12,7 +12,7 @@ set output  $::env(SEQUENCER_OUTPUT)
 
 read_liberty $::env(SEQUENCER_LIBERTY)
 read_db $results/6_final.odb
-set_cmd_units -time ns -capacitance pF -power W
+set_cmd_units -time ns -capacitance pF
 
 set ::clock_tree_built 1
 read_sdc $::env(SEQUENCER_SDC)
@@ -69,18 +69,3 @@ puts $area "die   [box_um [$block getDieArea] $scale]"
 puts $area "core  [box_um [$block getCoreArea] $scale]"
 puts $area "cells $cells [format %.4f $cell_area]"
 close $area
-
-# ----------------------------------------------------------------------------
-# Power
-# ----------------------------------------------------------------------------
-
-# The clock input's own charge comes from the driver of clk outside the block,
-# so the report keeps the net's capacitance beside the block's power.
-if {[info exists ::env(SEQUENCER_VCD)]} {
-    read_vcd -scope $::env(SEQUENCER_VCD_SCOPE) $::env(SEQUENCER_VCD)
-    set power $output/power_$corner.rpt
-    report_activity_annotation          >  $power
-    report_clock_properties             >> $power
-    report_net -digits 6 clk            >> $power
-    report_power -digits 6              >> $power
-}

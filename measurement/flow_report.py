@@ -14,7 +14,6 @@ CORNERS   = ("slow", "fast")
 PLATFORM  = "ihp-sg13g2"
 DESIGN    = "wakeup_sequencer"
 VARIANT   = "base"
-CLOCK     = "clk"
 NUMBER    = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 # OpenSTA reports an unconstrained slack as a huge number, never as a real one.
@@ -109,60 +108,8 @@ def worst(values):
 
 
 # ----------------------------------------------------------------------------
-# Power and area
+# Area
 # ----------------------------------------------------------------------------
-
-def power_totals(report):
-    """Internal, switching, leakage and total power in W, from a VCD-annotated report."""
-    text = read_text(report)
-    annotated = number(single_match(r"^vcd\s+(\S+)\s*$", text, report, "VCD annotation count"),
-                       report, "VCD annotation count")
-    missing = number(single_match(r"^unannotated\s+(\S+)\s*$", text, report,
-                                  "unannotated pin count"), report, "unannotated pin count")
-    if annotated <= 0 or missing != 0:
-        raise MeasurementError(
-            f"{report}: {annotated:g} pins annotated from the VCD and {missing:g} not")
-    if not re.search(r"^\s+Power\s.*\(Watts\)\s*$", text, flags=re.MULTILINE):
-        raise MeasurementError(f"{report}: power table is not in watts")
-
-    row = single_match(rf"^Total((?:\s+{NUMBER}){{4}})\s+{NUMBER}%\s*$", text, report,
-                       "total power row")
-    internal, switching, leakage, total = (number(field, report, "power") for field in row.split())
-    if min(internal, switching, leakage) < 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
-        raise MeasurementError(f"{report}: total power row does not add up")
-    return {"internal": internal, "switching": switching, "leakage": leakage, "total": total}
-
-
-def net_capacitance(report, net):
-    """Largest total capacitance of a net in report_net, in pF."""
-    text = read_text(report)
-    block = single_match(rf"^Net {re.escape(net)}\n((?: .*\n)+)", text, report, f"net {net}")
-    low, _, high = single_match(rf"^ Total capacitance: ({NUMBER})(-({NUMBER}))?\s*$",
-                                block, report, f"total capacitance of {net}")
-    return max(number(low, report, "capacitance"), number(high or low, report, "capacitance"))
-
-
-def clock_period(report, clock):
-    """Period of a clock in report_clock_properties, in ns."""
-    text = read_text(report)
-    period = number(single_match(rf"^{re.escape(clock)}\s+(\S+)\s+{NUMBER}\s+{NUMBER}\s*$",
-                                 text, report, f"period of {clock}"), report, "clock period")
-    if period <= 0:
-        raise MeasurementError(f"{report}: period of {clock} is {period:g}")
-    return period
-
-
-def nominal_voltage(liberty):
-    """Supply voltage of a Liberty library, in V."""
-    text = read_text(liberty)
-    match = re.search(rf"^\s*nom_voltage\s*:\s*({NUMBER})\s*;", text, flags=re.MULTILINE)
-    if not match:
-        raise MeasurementError(f"{liberty}: no nom_voltage")
-    voltage = number(match.group(1), liberty, "nom_voltage")
-    if voltage <= 0:
-        raise MeasurementError(f"{liberty}: nom_voltage is {voltage:g}")
-    return voltage
-
 
 def block_areas(report):
     """Die, core and cell areas of the routed block, in um2."""
@@ -185,7 +132,7 @@ def block_areas(report):
 # Figures
 # ----------------------------------------------------------------------------
 
-def figures(work, fast_liberty):
+def figures(work):
     work = Path(work)
     stage = Path(PLATFORM) / DESIGN / VARIANT
     timing = work / "timing"
@@ -199,12 +146,6 @@ def figures(work, fast_liberty):
 
     areas = block_areas(timing / "area_fast.rpt")
 
-    power_report = timing / "power_fast.rpt"
-    power = power_totals(power_report)
-    voltage = nominal_voltage(fast_liberty)
-    clock_load = net_capacitance(power_report, CLOCK)
-    period = clock_period(power_report, CLOCK)
-
     values = [("route_violations", violations),
               ("setup_slack_ns", setup),
               ("hold_slack_ns", hold)]
@@ -214,21 +155,17 @@ def figures(work, fast_liberty):
         values.append((f"hold_slack_{corner}_ns", slacks[corner]["hold"]))
     values += [("core_area_um2", areas["core"]),
                ("cell_area_um2", areas["cells"]),
-               ("die_area_um2", areas["die"]),
-               ("powerdown_dvdd_ua", power["total"] / voltage * 1e6),
-               ("powerdown_leakage_ua", power["leakage"] / voltage * 1e6),
-               ("powerdown_dynamic_ua", (power["internal"] + power["switching"]) / voltage * 1e6),
-               ("powerdown_clock_input_ua", clock_load * 1e-12 * voltage / (period * 1e-9) * 1e6)]
+               ("die_area_um2", areas["die"])]
     return values
 
 
 def main(argv=None):
     argv = sys.argv if argv is None else argv
-    if len(argv) != 3:
-        print("usage: python3 -m measurement.flow_report WORK_FOLDER FAST_LIBERTY", file=sys.stderr)
+    if len(argv) != 2:
+        print("usage: python3 -m measurement.flow_report WORK_FOLDER", file=sys.stderr)
         return 2
     try:
-        values = figures(argv[1], argv[2])
+        values = figures(argv[1])
     except MeasurementError as error:
         print(f"flow_report: {error}", file=sys.stderr)
         return 1

@@ -5,8 +5,9 @@
 .subckt wakeup_sequencer_cosim clk rst_n enable wait0 wait1 wait2 wait3
 + bias_en sample_en ready dvdd vss
 
-* The bridge levels follow the deck parameter dvdd. The model leaves the dvdd
-* pin unused, so a fixture wires it the same way as a powered netlist.
+* The bridge levels follow the deck parameter dvdd. The dvdd pin takes the
+* switched rail, and ccells stands for the routed cells on it, so the reset
+* lets go as late after enable as with the cells on transistors.
 
 * ----------------------------------------------------------------------------
 * Bridges and sequencer
@@ -26,6 +27,9 @@ asequencer [clk_d rst_n_d enable_d wait3_d wait2_d wait1_d wait0_d]
 aoutputs [bias_en_d sample_en_d ready_d]
 +        [%vd(bias_en vss) %vd(sample_en vss) %vd(ready vss)]
 +        sequencer_dac
+
+* cell load on the rail, estimate from the reset delay at ss_cold
+ccells dvdd vss 0.7p
 
 * ----------------------------------------------------------------------------
 * Models

@@ -11,13 +11,10 @@ from pathlib import Path
 import pytest
 
 from measurement import MeasurementError
-from measurement.flow_report import (block_areas, clock_period, figures, nominal_voltage,
-                                     net_capacitance, power_totals, route_violations, worst,
-                                     worst_slacks)
+from measurement.flow_report import block_areas, figures, route_violations, worst, worst_slacks
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = Path(__file__).resolve().parent / "cases" / "flow"
-LIBERTY = CASES / "liberty_header.lib"
 STAGE   = Path("ihp-sg13g2") / "wakeup_sequencer" / "base"
 
 
@@ -36,7 +33,7 @@ def work_folder(tmp_path):
     (work / "timing").mkdir()
     shutil.copy(CASES / "route_drc_clean.rpt", work / "reports" / STAGE / "5_route_drc.rpt")
     shutil.copy(CASES / "route_clean.log", work / "logs" / STAGE / "5_2_route.log")
-    for name in ("timing_slow.rpt", "timing_fast.rpt", "power_fast.rpt", "area_fast.rpt"):
+    for name in ("timing_slow.rpt", "timing_fast.rpt", "area_fast.rpt"):
         shutil.copy(CASES / name, work / "timing" / name)
     return work
 
@@ -134,53 +131,8 @@ def test_repeated_slack_line_raises(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Power and area
+# Area
 # ----------------------------------------------------------------------------
-
-def test_power_known_answer():
-    power = power_totals(CASES / "power_fast.rpt")
-    assert power["total"] == pytest.approx(3.993278e-07)
-    assert power["leakage"] == pytest.approx(3.182293e-08)
-    assert power["internal"] == pytest.approx(3.675048e-07)
-    assert power["switching"] == 0
-
-
-def test_power_with_unannotated_pins_raises(tmp_path):
-    report = edited(tmp_path, "power_fast.rpt", "unannotated     0", "unannotated    12")
-    with pytest.raises(MeasurementError, match="12 not"):
-        power_totals(report)
-
-
-def test_power_without_total_row_raises(tmp_path):
-    report = edited(tmp_path, "power_fast.rpt", "Total                3.675048e-07",
-                    "Total                ?")
-    with pytest.raises(MeasurementError, match="total power row"):
-        power_totals(report)
-
-
-def test_power_row_that_does_not_add_up_raises(tmp_path):
-    report = edited(tmp_path, "power_fast.rpt", "3.182293e-08 3.993278e-07 100.0%",
-                    "3.182293e-08 7.986556e-07 100.0%")
-    with pytest.raises(MeasurementError, match="add up"):
-        power_totals(report)
-
-
-def test_clock_input_load_and_period():
-    assert net_capacitance(CASES / "power_fast.rpt", "clk") == pytest.approx(0.011954)
-    assert clock_period(CASES / "power_fast.rpt", "clk") == pytest.approx(50.0)
-
-
-def test_missing_net_raises():
-    with pytest.raises(MeasurementError, match="no net gated_clock"):
-        net_capacitance(CASES / "power_fast.rpt", "gated_clock")
-
-
-def test_nominal_voltage_known_answer(tmp_path):
-    assert nominal_voltage(LIBERTY) == pytest.approx(1.32)
-    library = edited(tmp_path, "liberty_header.lib", "nom_voltage : 1.32;", "")
-    with pytest.raises(MeasurementError, match="no nom_voltage"):
-        nominal_voltage(library)
-
 
 def test_block_areas_known_answer():
     areas = block_areas(CASES / "area_fast.rpt")
@@ -201,35 +153,31 @@ def test_empty_core_box_raises(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_figures_take_the_worst_corner_of_each_check(tmp_path):
-    values = dict(figures(work_folder(tmp_path), LIBERTY))
+    values = dict(figures(work_folder(tmp_path)))
     assert values["route_violations"] == 0
     assert values["setup_slack_ns"] == 23.3361
     assert values["hold_slack_ns"] == 0.1208
     assert values["setup_slack_fast_ns"] == 24.1661
     assert values["hold_slack_slow_ns"] == 0.3561
-    assert values["powerdown_dvdd_ua"] == pytest.approx(3.993278e-07 / 1.32 * 1e6)
-    assert values["powerdown_leakage_ua"] == pytest.approx(0.024108, rel=1e-4)
-    assert values["powerdown_dynamic_ua"] == pytest.approx(0.278413, rel=1e-4)
-    assert values["powerdown_clock_input_ua"] == pytest.approx(0.011954e-12 * 1.32 * 20e6 * 1e6)
     assert values["core_area_um2"] == pytest.approx(3657.83, abs=0.01)
 
 
 def test_command_prints_only_figures(tmp_path):
     work = work_folder(tmp_path)
-    result = subprocess.run([sys.executable, "-m", "measurement.flow_report", str(work), str(LIBERTY)],
+    result = subprocess.run([sys.executable, "-m", "measurement.flow_report", str(work)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert len(lines) == 14
+    assert len(lines) == 10
     assert all(re.fullmatch(r"\w+ = [-+]?[\d.]+(e[-+]\d+)?", line) for line in lines)
     assert "hold_slack_ns = 0.1208" in lines
 
 
 def test_command_fails_on_a_missing_report(tmp_path):
     work = work_folder(tmp_path)
-    (work / "timing" / "power_fast.rpt").unlink()
-    result = subprocess.run([sys.executable, "-m", "measurement.flow_report", str(work), str(LIBERTY)],
+    (work / "timing" / "area_fast.rpt").unlink()
+    result = subprocess.run([sys.executable, "-m", "measurement.flow_report", str(work)],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert result.stdout == ""
-    assert "power_fast.rpt: report not found" in result.stderr
+    assert "area_fast.rpt: report not found" in result.stderr
