@@ -40,7 +40,8 @@ The input stages, the sampled mirror, the mirror output and the TIAs are
 drawn, both sides in each leaf and the matched devices common-centroid, and
 simulated from their extracted layouts. The bias distribution and the
 clock driver are simulated as schematics, and the wires between the leaves
-as an estimate. The sequencer is synthesised and routed on sg13g2_stdcell.
+as an estimate. The sequencer is synthesised and routed on sg13g2_stdcell,
+and a thick-oxide switch cuts its cells from dvdd in power-down.
 
 2. Pins
 =======
@@ -60,7 +61,7 @@ rst_n                              in          dvdd                    asynchron
 wait_cycles[3:0]                   in          dvdd                    wake-up wait in cycles, steady while enable is high
 ready                              out         dvdd                    held output valid
 vdd, vss                           supply      1.08 to 1.32 V          analog supply
-dvdd                               supply      1.08 to 1.32 V          supply of the sequencer cells
+dvdd                               supply      1.08 to 1.32 V          supply of the sequencer and its switch
 =================================  ==========  ======================  ==========================================
 
 The diode leg of iref stays on in power-down, so the reference's own 20 uA
@@ -209,10 +210,10 @@ reads 70.7 ns or more over the five corners with the reference on and late
 (design note 26), which sets the minimum wait of six cycles.
 
 When enable falls, bias_en, sample_en and ready fall with it at once, with
-the clock running or stopped. The clock gate closes after the state has
-been cleared on the next gated edges, and only the clock pin of the gate cell
-still toggles in power-down. After a stopped clock a restart shows bias_en
-first, with no runt, and gives the full wait before sample_en.
+the clock running or stopped. The sequencer switch then resets the cells,
+cuts their supply and clamps the three outputs low. After enable rises it
+holds the reset until the cells' rail is back near dvdd, so every wake-up
+starts from reset and gives the full wait before sample_en.
 
 6. Power-down
 =============
@@ -263,8 +264,9 @@ wakeup_sequencer, cells         82 cells, 11 flops      1256 um2
 
 The sequencer's core is set by the platform's power grid, which needs a core
 about 55 um wide, and carries its cells at a third of its area. The bias
-distribution and the clock driver are not drawn, nor is the assembled macro
-with its pin frame, so the macro's own area is not known yet.
+distribution, the clock driver and the sequencer switch are not drawn, nor
+is the assembled macro with its pin frame, so the macro's own area is not
+known yet.
 
 8. Real-number model
 ====================

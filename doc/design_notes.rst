@@ -711,3 +711,41 @@ current, within the spread of the other samples at ss_hot (least headroom
 15.42 mV without mismatch). The cause was not isolated. The testbenches that
 start asleep (thd, offset, ripple, wakeup, pd_excursion) need the fallback
 at some corners, as before.
+
+42. Sequencer leakage in power-down
+===================================
+
+The power-down row read vdd alone, and the sequencer's dvdd current came
+from the flow's power report at its only fast library corner, 1.32 V and
+-40 C. With the routed netlist on the kit's cell netlists in the powerdown
+testbench, ff_hot with clk running read 0.957 uA from dvdd and 1.197 uA in
+all against 0.5 uA, and ff_hot_low_logic 0.979 uA (commit 797c226). The
+82 routed cells on dvdd alone drew 0.644 uA at ff, 1.32 V and 85 C with clk
+stopped and 0.923 uA with it running, so about two thirds is the leakage of
+the thin-oxide cells and the rest comes with the clock, which in power-down
+reaches only the clock gate.
+
+The cells now take their supply through spice/sequencer_switch.spice, an
+sg13_hv header that is off while enable is low, with a drain on the rail,
+a reset held while enable is low and until the rail is back, and clamps on
+the three outputs. In the same testbench dvdd reads 0.4 nA and the total
+0.237 uA at ff_hot and 0.240 uA at ff_hot_low_logic (commit 5befe66), nearly
+all of it the vdd current of design note 28. Every wake-up now starts from
+reset once the rail is up, 13 ns after enable at ss_cold, so at ss_cold the
+first clk edge after enable is missed and the wake-up reads 508.75 ns in
+place of 458.75 ns. The settling margin counts from bias_en and does not
+move.
+
+43. Transient stops at the switch's reset edges
+===============================================
+
+With the cells on transistors the powerdown testbench stopped with
+'timestep too small' at the edges where the switch's reset rose or fell,
+at 105.9 ns at ff_hot_low_logic and at 1102 ns at ff_hot. Resetting the
+cells while the rail is still full, in place of on the collapsing rail, did
+not cure it. The deck had raised the charge tolerance to 0.1 pC, tens of
+times the charge of a cell node. With the default of 10 fC the run passes,
+as it also did with rshunt = 1e12 or gmin = 1e-11 in trial runs to 300 ns.
+The cause was not isolated further. The deck keeps the default tolerance,
+which changes no device current, and the run takes 7 to 9 minutes of CPU in
+place of 72 s with the sequencer in co-simulation.

@@ -63,14 +63,12 @@ that no run covers yet says so.
      - powerdown testbench at ff_hot, with the vdd current of each block,
        and at ff, 85 C and 1.08 V by ``make crossings`` (corner record).
    * - R6
-     - The sequencer would draw over 1 uA from dvdd with the clock running in
-       power-down.
+     - The routed sequencer's cells leak 0.96 uA from dvdd in power-down at
+       ff_hot.
      - serious
-     - A latch clock gate (sg13g2_lgcp_1) ahead of the synchroniser.
-     - The sequencer_flow testbench prints the dvdd current of the routed
-       sequencer in power-down from the flow's power report at the fast
-       library corner, with the activity of a gate-level run with enable low
-       and clk at 20 MHz. It reads 0.30 uA (README, section 1.2).
+     - A thick-oxide switch cuts their supply and holds their reset and
+       outputs low while enable is low.
+     - powerdown testbench, cells on transistors, ff_hot.
    * - R7
      - The wake-up figure could time an output that settles while still
        tracking.
@@ -531,7 +529,7 @@ it.
      - The power-down table of the datasheet did not add up.
      - minor
      - One table whose parts sum to their totals (datasheet, section 6).
-     - Read against the flow's power report.
+     - Read against the figures that the powerdown testbench prints.
    * - D3
      - The wake-up figure showed no settling margin.
      - serious

@@ -30,6 +30,7 @@ to both sides and cancel in the difference.
         common-mode loop  ← mean of outp, outn ─────────────────────────────────────┘
         trim → both trim sources
  clk enable rst_n wait_cycles → wakeup_sequencer → bias_en sample_en ready
+ dvdd enable rst_n → sequencer_switch → core_vdd, core_rst_n of the sequencer
 ```
 
 The track phase is clk high, and the sampling instant is the falling edge of
@@ -43,6 +44,7 @@ clk. The blocks are listed below, one file each.
 | bias_distribution | spice/bias_distribution.spice | bias lines from iref, vb3 from a replica of M4 under M3r, start-up boost and clamp timers, common-mode loop |
 | tia (drawn) | spice/tia.spice, layout/tia.py | two two-stage Miller OTAs, each with 5 kΩ rppd and 0.4 pF feedback, outputs pulled to vdd in power-down |
 | clock_driver | spice/clock_driver.spice | track = bias_en and (clk or not sample_en), thick-oxide |
+| sequencer_switch | spice/sequencer_switch.spice | thick-oxide header of the sequencer's cells on dvdd, rail drain, reset while enable is low, output clamps |
 | analog top | spice/nitcurrentsampler.spice | instances, the joins of every loop and the estimate of the wires between leaves |
 | wakeup_sequencer | rtl/wakeup_sequencer.sv | clock gate, enable synchroniser, wait counter |
 
@@ -52,7 +54,9 @@ after bias_en rises, four more copies of the vbp leg speed its start-up and
 a diode presets the trim line, and the input clamps let go once the top
 sources carry their current. The sequencer
 raises bias_en, then sample_en after max(wait_cycles, 6) cycles, then ready.
-All three fall with enable, with or without a clock.
+All three fall with enable, with or without a clock. While enable is low the
+sequencer switch cuts the cells from dvdd and holds their reset, so every
+wake-up starts from reset.
 
 The pins of the macro are listed below.
 
@@ -67,7 +71,7 @@ The pins of the macro are listed below.
 | bias_en, sample_en | internal | dvdd | sequencer outputs to the analog blocks |
 | ready | out | dvdd | held output valid |
 | vdd, vss | supply | 1.08 to 1.32 V | analog supply of every analog block and the clock driver |
-| dvdd | supply | 1.08 to 1.32 V | supply of the sequencer cells, shared with the logic beside the macro |
+| dvdd | supply | 1.08 to 1.32 V | supply of the sequencer switch and, through it, of the sequencer cells, shared with the logic beside the macro |
 
 ### 1.1 Drawn leaves
 
@@ -129,13 +133,15 @@ is high. A reset test in Icarus counts unknown outputs with enable at X and
 at Z. flow/run.sh takes the sequencer through the stock OpenROAD flow on
 sg13g2_stdcell (flow/README.rst).
 
-In power-down, with enable low and clk running at 20 MHz, the routed
-sequencer draws 0.30 uA from dvdd at the fast library corner (1.32 V,
--40 C), of which 0.026 uA is leakage (sequencer_flow testbench in the CI
-run of section 2). The figure is the flow's power report with the activity
-of a gate-level run, so the clock gate holds the
-sequencer under 1 uA. The clk net's own charge, 0.27 uA, is drawn by the
-driver of clk outside the macro.
+The cells take their supply from dvdd through spice/sequencer_switch.spice,
+an sg13_hv header that is off while enable is low. The switch then drains
+the cells' rail, holds their reset and clamps bias_en, sample_en and ready
+low, and it holds the reset after enable rises until the rail is back near
+dvdd. The powerdown testbench runs the routed netlist on the kit's cell
+netlists behind the switch, from its own dvdd source, with clk running at
+20 MHz. In power-down at ff_hot the sequencer then draws 0.4 nA from dvdd,
+and vdd and dvdd together draw 0.237 uA (CI run of section 2). The clk
+net's own charge is drawn by the driver of clk outside the macro.
 
 ### 1.3 Real-number model
 
@@ -244,8 +250,8 @@ only by `make plots`, which CI does not run.
 |---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
 | ngspice 45 with the kit's OSDI models | every testbench |
-| Icarus Verilog 13 | the sequencer in ngspice co-simulation (d_cosim), the real-number model, the sequencer testbench and reset test, the gate-level power-down run |
-| OpenROAD-flow-scripts with OpenROAD and Yosys | the sequencer from RTL to the routed block, its timing and power report |
+| Icarus Verilog 13 | the sequencer in ngspice co-simulation (d_cosim), the real-number model, the sequencer testbench and reset test |
+| OpenROAD-flow-scripts with OpenROAD and Yosys | the sequencer from RTL to the routed block, its timing report, and the routed netlist that the powerdown testbench runs on transistors |
 | KLayout 0.30 and $PYTHON_EXE with the klayout module | the layout scripts, their plots and the flattening before extraction |
 | Magic and Netgen | the extraction that every testbench simulates (extraction/extract.py), and extraction and LVS run by signoff |
 | IHP SG13G2 under $PDK_ROOT | devices, models, PCells, rule decks and the standard cells of the sequencer |
@@ -267,8 +273,9 @@ make thd
 make test
 ```
 
-`.ci/run` installs the packages, builds the sequencer, the four layouts and
-their extracted netlists, and runs `make test`. The whole run must stay at
+`.ci/run` installs the packages, builds the sequencer for co-simulation and
+as a routed netlist of cells, the four layouts and their extracted netlists,
+and runs `make test`. The whole run must stay at
 or under 100 CPU-minutes (user and system), because a project machine may
 have only 2 cores and a CI run over 120 minutes does not land. On a clean
 clone of db87032 with an empty HOME it took 64.1 CPU-minutes (3789 s user,
@@ -293,6 +300,7 @@ The targets below write records outside CI.
 | make ripple-asymmetry | ripple at tt on a copy whose side p M5 is 2 % wider in the schematic, every block as its schematic |
 | make sequencer-bench | the sequencer testbench and reset test, as the sequencer row runs them |
 | make sequencer-flow | the routed sequencer in build/flow, as the sequencer_flow row runs it |
+| make sequencer-cells | the routed sequencer as a netlist of the kit's cells in build/sequencer, which the powerdown testbench reads |
 | make model-typical | the model testbench at tt, keeping its parameters in rtl/nitcurrentsampler_model_tt.svh |
 | make model-records | THD against input frequency and amplitude and a 4096-point spectrum of the model (records/model_records.csv) |
 | make plots | the datasheet curves in doc/ from a thd and a wakeup run at tt and the model records |
