@@ -25,9 +25,9 @@ itransducer inn inp dc 0
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd} 1100n {dvdd} 1100.2n 0)
 
 * The step limit is raised from the 0.5 ns print step to 2 ns, so the step
-* grows between clock edges. The charge tolerance stays at 10 fC, since the
-* cells' femtofarad nodes lost Newton convergence at the switch's reset edges
-* with 0.1 pC.
+* grows between clock edges. The charge tolerance stays at 10 fC, because
+* with 0.1 pC the cells' femtofarad nodes lost Newton convergence at the
+* switch's edges.
 .option method=gear reltol=1e-4
 .save v(clk) i(vsupply) i(vdigital) i(vbias_meter) i(vclock_meter) i(vinput_meter) i(vmirror_meter)
 +     i(vtia_meter) v(bias_en) v(gate_p) v(xdut.xcore.hold_p) v(x_p)

@@ -736,16 +736,27 @@ first clk edge after enable is missed and the wake-up reads 508.75 ns in
 place of 458.75 ns. The settling margin counts from bias_en and does not
 move.
 
-43. Transient stops at the switch's reset edges
-===============================================
+43. Transient stops at the switch's edges
+=========================================
 
 With the cells on transistors the powerdown testbench stopped with
-'timestep too small' at the edges where the switch's reset rose or fell,
-at 105.9 ns at ff_hot_low_logic and at 1102 ns at ff_hot. Resetting the
-cells while the rail is still full, in place of on the collapsing rail, did
-not cure it. The deck had raised the charge tolerance to 0.1 pC, tens of
-times the charge of a cell node. With the default of 10 fC the run passes,
-as it also did with rshunt = 1e12 or gmin = 1e-11 in trial runs to 300 ns.
-The cause was not isolated further. The deck keeps the default tolerance,
-which changes no device current, and the run takes 7 to 9 minutes of CPU in
-place of 72 s with the sequencer in co-simulation.
+'timestep too small' at the switch's edges, as the rail rose at wake-up
+(105.9 ns at ff_hot_low_logic, 106.5 ns at ss_cold) and as enable fell
+(about 1102 ns at ff_hot, ff_cold_high and ff_hot_low). Runs of the switch
+and the cells alone and of the whole testbench found three causes.
+
+- The rail capacitor was a cap_cmim, whose 55 mOhm series resistance leaves
+  the rail node with almost no capacitance of its own. With an ideal
+  capacitor or an sg13_hv MOS gate in its place the wake-up ran through.
+- The deck's charge tolerance of 0.1 pC is tens of times the charge of a
+  cell node. The switch and the cells alone stopped with it at both edges
+  and ran through with the default of 10 fC.
+- A first form of the switch also reset the cells from sleep, so every
+  flop reset in the same nanosecond as the analog blocks powered down. With
+  the reset from rst_n and the rail sense alone, the failing corners ran
+  through.
+
+The rail capacitor is now an sg13_hv MOS gate, the deck keeps the default
+tolerance and the reset comes from rst_n and the rail sense. The testbench
+then runs at ff_hot, ff_hot_low_logic and the five crossings, in about 7
+minutes of CPU each in place of 72 s with the sequencer in co-simulation.

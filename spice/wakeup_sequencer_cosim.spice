@@ -28,7 +28,8 @@ aoutputs [bias_en_d sample_en_d ready_d]
 +        [%vd(bias_en vss) %vd(sample_en vss) %vd(ready vss)]
 +        sequencer_dac
 
-* cell load on the rail, estimate from the reset delay at ss_cold
+* cell load on the rail, estimate from the reset delay of the transistor
+* runs, 0.6 pF at ss_cold and 0.8 pF at ff_hot
 ccells dvdd vss 0.7p
 
 * ----------------------------------------------------------------------------
