@@ -1,13 +1,18 @@
 powerdown testbench of nitcurrentsampler
 * ============================================================================
-* powerdown.sp  vdd and dvdd current after enable falls, clock running
+* powerdown.sp  vdd current after enable falls, clock running
 * ============================================================================
+
+* The sequencer is co-simulated here behind its switch. Its cells run on
+* transistors in powerdown_cells.sp, and measurement/powerdown_bench.py runs
+* both decks and adds their currents.
 
 .include open_top.spice
 .param ripple_v=0 ripple_start=0 clock_low=0 clock_high={dvdd}
 .include fixture.spice
 .param wait_code=0
-.include sequencer_cells.spice
+.include ../spice/wakeup_sequencer_cosim.spice
+.include sequencer.spice
 
 * Each block takes vdd through its own ammeter.
 vbias_meter   vdd vdd_bias   dc 0
@@ -24,16 +29,16 @@ xdut inp inn outp outn vref iref clk bias_en sample_en 0
 itransducer inn inp dc 0
 venable enable 0 pwl(0 0 100n 0 100.2n {dvdd} 1100n {dvdd} 1100.2n 0)
 
-* The step limit is raised from the 0.5 ns print step to 2 ns, so the step
-* grows between clock edges. The charge tolerance stays at 10 fC, because
-* with 0.1 pC the cells' femtofarad nodes lost Newton convergence at the
-* switch's edges.
-.option method=gear reltol=1e-4
-.save v(clk) i(vsupply) i(vdigital) i(vbias_meter) i(vclock_meter) i(vinput_meter) i(vmirror_meter)
+* The charge tolerance is raised from 10 fC to 0.1 pC and the step limit
+* from the 0.5 ns print step to 2 ns, so the step grows between clock edges.
+.option method=gear reltol=1e-4 chgtol=1e-13
+.save v(clk) i(vsupply) i(vbias_meter) i(vclock_meter) i(vinput_meter) i(vmirror_meter)
 +     i(vtia_meter) v(bias_en) v(gate_p) v(xdut.xcore.hold_p) v(x_p)
 
 .control
 set num_threads=1
+setcs sequencer_vvp = "$ROOT/build/cosim/wakeup_sequencer.vvp"
+shell ln -sf $sequencer_vvp wakeup_sequencer.vvp
 tran 0.5n 11100n 0 2n
 
 * awake before, and in power-down after, in A and V
@@ -52,14 +57,29 @@ meas tran gate_p_last find v(gate_p) at=11100n
 meas tran hold_p_last find v(xdut.xcore.hold_p) at=11100n
 meas tran load_gate_p_last find v(x_p) at=11100n
 meas tran supply_current avg i(vsupply) from=9100n to=11100n
-meas tran logic_current avg i(vdigital) from=9100n to=11100n
 
-* vdd feeds the analog blocks, dvdd the sequencer
+let bias_on_ns = 1e9 * bias_on
+let bias_off_ns = 1e9 * bias_off
+let awake_ma = -1e3 * awake_current
+* vsupply sources the current that the meters pass on to the blocks
+let bias_ua = 1e6 * bias_block
+let clock_ua = 1e6 * clock_block
+let input_ua = 1e6 * input_block
+let mirror_ua = 1e6 * mirror_block
+let tia_ua = 1e6 * tia_block
 let idd = -1e6 * supply_current
-let idd_dvdd = -1e6 * logic_current
-let idd_total = idd + idd_dvdd
+echo "bias_on_ns = $&bias_on_ns"
+echo "bias_off_ns = $&bias_off_ns"
+echo "awake_ma = $&awake_ma"
+echo "bias_en_last_v = $&bias_en_last"
+echo "gate_p_last_v = $&gate_p_last"
+echo "hold_p_last_v = $&hold_p_last"
+echo "load_gate_p_last_v = $&load_gate_p_last"
+echo "bias_block_ua = $&bias_ua"
+echo "clock_block_ua = $&clock_ua"
+echo "input_block_ua = $&input_ua"
+echo "mirror_block_ua = $&mirror_ua"
+echo "tia_block_ua = $&tia_ua"
 echo "idd_ua = $&idd"
-echo "idd_dvdd_ua = $&idd_dvdd"
-echo "idd_total_ua = $&idd_total"
 .endc
 .end

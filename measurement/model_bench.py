@@ -3,7 +3,6 @@
 # ============================================================================
 
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -12,57 +11,11 @@ from pathlib import Path
 
 from . import MeasurementError
 from . import model_params
+from .decks import BENCHES, ROOT, environment_value, prepare_deck, run_ngspice
 from .post_thd import measure as measure_thd
 
-ROOT        = Path(__file__).resolve().parent.parent
-BENCHES     = ROOT / "benches"
 BLOCK_RUNS  = ("transfer", "dynamics", "pedestal")
 KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
-
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
-
-
-# ----------------------------------------------------------------------------
-# Decks
-# ----------------------------------------------------------------------------
-
-def prepare_deck(deck, folder, header, netlist):
-    """Copy a deck into its run folder with every include made absolute.
-
-    The macro include becomes the corner header, the configured cells and
-    the analog top, as signoff would supply them to a deck of its own.
-    """
-    lines = []
-    for line in Path(deck).read_text().splitlines():
-        match = INCLUDE.match(line)
-        if not match:
-            lines.append(line)
-            continue
-        target = (Path(deck).parent / match.group(1)).resolve()
-        if target.name == "macro.spice":
-            lines.append(f".include {header}")
-            lines.append(f".include {netlist}")
-            lines.append(f".include {ROOT / 'spice' / 'nitcurrentsampler.spice'}")
-        elif target.is_file():
-            lines.append(f".include {target}")
-        else:
-            raise MeasurementError(f"{deck}: include {match.group(1)} not found")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / Path(deck).name
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def run_ngspice(deck, folder, outputs):
-    log = folder / (deck.stem + ".log")
-    environment = dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                            stdout=log.open("w"), stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise MeasurementError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise MeasurementError(f"{deck.name}: {name} was not written, see {log}")
 
 
 # ----------------------------------------------------------------------------
@@ -103,13 +56,6 @@ def agreement_db(model_dbc, transistor_dbc):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-
-def environment_value(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; run this bench from signoff")
-    return value
-
 
 def main():
     folder = Path(environment_value("SIGNOFF_DIR"))

@@ -1,0 +1,2 @@
+* stands for every block
+.include top.spice

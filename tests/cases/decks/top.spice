@@ -1,0 +1,3 @@
+.subckt top a b
+r1 a b 1k
+.ends top
