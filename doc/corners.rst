@@ -73,6 +73,25 @@ runs of 16096f8 and 9b7918f the settling margin at the specification's own
 corners fell by 0.6 to 4.8 ns. The cause of the larger loss at ff_hot_low
 was not isolated.
 
+With the sequencer switch in place (commit 8fdd267), the powerdown and
+wakeup testbenches were run again at the five crossings with
+``signoff sim records/crossings.toml`` and without mismatch. The
+powerdown row there reads the sum of vdd and the sequencer's dvdd, with the
+cells on transistors, as listed below. The dvdd share is under 0.4 nA at
+every crossing.
+
+=========================  =========  ==========  ==========  ==========  ==========  ==========
+Figure                     Limit      ss_cold     ff_hot      ff_cold     ss_hot      ff_hot
+                                                  _low        _high       _fast       _slow
+                                                                          _passives   _passives
+=========================  =========  ==========  ==========  ==========  ==========  ==========
+powerdown current (uA)     <= 0.5     0.0061      0.116       0.095       0.0083      0.241
+=========================  =========  ==========  ==========  ==========  ==========  ==========
+
+Every wakeup figure of the table above was read again within 0.1 ns and
+0.2 mV, except the settling margin at ss_cold, which rose from 111.7 ns to
+116.2 ns.
+
 3. Headroom with the passives against the transistors
 =====================================================
 

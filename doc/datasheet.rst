@@ -97,12 +97,13 @@ at ff. ff_hot_low_logic is ff_hot with dvdd at 1.08 V.
 
 The table gives every row of the specification and the rows that the design
 adds, at each corner where the row is run. All figures come from one run of
-``.ci/run`` on a clean clone of commit 9b7918f (2026-12-25), which runs
+``.ci/run`` on a clean clone of commit 8fdd267 (2026-12-26), which runs
 ``signoff run`` on the five configurations in signoff/. Transistor figures
 are ngspice runs with the input stage, the sampled mirror, the mirror output
 and the TIA from their extracted layouts (capacitance only, parallel fingers
-merged) and the bias distribution and clock driver as schematics (source
-"four leaves"). Rows
+merged) and the bias distribution, the clock driver and the sequencer
+switch as schematics (source "four leaves"). The power-down row adds the
+routed sequencer on the kit's cell netlists ("four leaves, cells"). Rows
 with mismatch run 5 fixed-seed samples a corner, 30 for the offset, and the
 worst sample is given. Noise figures are ngspice estimates, because ngspice
 has no periodic noise analysis.
@@ -121,13 +122,13 @@ Ripple error, 10 mV at 1 MHz (uA)    ≤ 0.4        0.015     0.048     0.030   
 Ripple stretch (uA)                  ≤ 0.13       0.015     0.048     0.030     0.008     four leaves
 Wake-up (ns)                         ≤ 1000       459       459       459       459       four leaves
 Wake-up, iref late, design row (ns)  ≤ 1000       459       459       459       459       four leaves
-Settling margin, design row (ns)     ≥ 50         113.4     111.7     95.2      103.0     four leaves
+Settling margin, design row (ns)     ≥ 50         113.4     116.2     95.2      103.0     four leaves
 Same, iref late, design row (ns)     ≥ 50         115.9     117.7     98.0      104.9     four leaves
 Input excursion in power-down (mV)   ≤ 100        9.9       12.7      14.0      7.7       four leaves
 Same, iref off, design row (mV)      ≤ 100        9.9       12.7      14.0      7.7       four leaves
-Input excursion at wake-up (mV)      ≤ 100        28.0      23.8      20.3      28.7      four leaves
+Input excursion at wake-up (mV)      ≤ 100        28.0      23.7      20.3      28.7      four leaves
 Same, iref late, design row (mV)     ≤ 100        28.0      23.7      20.3      28.7      four leaves
-Power-down current of vdd (uA)       ≤ 0.5                                      0.241     four leaves
+Power-down, vdd and dvdd (uA)        ≤ 0.5                                      0.241     four leaves, cells
 Active power (mW)                    ≤ 5          3.46                                    four leaves
 Input loop margin (deg)              ≥ 45         65.2      68.7      70.9      63.6      four leaves
 Replica loop margin (deg)            ≥ 45         75.6      76.5      76.6      75.4      four leaves
@@ -145,7 +146,8 @@ Hold slack, worst corner (ns)        ≥ 0          0.134                       
 ===================================  ===========  ========  ========  ========  ========  ==============
 
 With vdd at 1.32 V and dvdd at 1.08 V (ff_hot_low_logic) the THD is
--59.2 dBc and the power-down current 0.240 uA, against 0.241 uA at ff_hot.
+-59.2 dBc and the power-down current of vdd and dvdd 0.240 uA, against
+0.241 uA at ff_hot.
 The loop margins, the common-mode current and the saturation margin there
 equal their ff_hot figures, and the settling margin is 102.8 ns (104.6 ns
 with the reference late).
@@ -169,9 +171,10 @@ in the corner record.
 5. Wake-up sequence
 ===================
 
-The sequencer opens its clock gate as soon as enable rises, passes enable
-through three synchroniser stages and then raises the outputs in the order
-below. The times are from the thd testbench at tt with wait_cycles at 0,
+When enable rises, the sequencer switch powers the cells and releases their
+reset within a few nanoseconds. The sequencer opens its clock gate, passes
+enable through three synchroniser stages and then raises the outputs in the
+order below. The times are from the thd testbench at tt with wait_cycles at 0,
 enable rising at 100.1 ns and clk rising at 10 ns and every 50 ns after it.
 
 =================  ======================================  ============
@@ -197,11 +200,11 @@ reference on and with it off until enable (iref late).
 Corner               Settled (ns)    Margin (ns)   Settled, iref   Margin, iref
                                                    late (ns)       late (ns)
 ===================  ==============  ============  ==============  ============
-tt                   293.7           116.6         291.9           118.4
-ss_cold              293.8           116.5         292.4           117.9
-ss_hot               314.5           95.8          312.5           97.8
-ff_hot               303.6           106.7         302.2           108.1
-ff_hot_low_logic     303.8           106.5         302.4           107.9
+tt                   296.9           113.4         294.4           115.9
+ss_cold              294.1           116.2         292.6           117.7
+ss_hot               315.1           95.2          312.3           98.0
+ff_hot               307.3           103.0         305.4           104.9
+ff_hot_low_logic     307.5           102.8         305.7           104.6
 ===================  ==============  ============  ==============  ============
 
 The margin holds more than one clock cycle at every corner. With the
@@ -213,41 +216,47 @@ When enable falls, bias_en, sample_en and ready fall with it at once, with
 the clock running or stopped. The sequencer switch then resets the cells,
 cuts their supply and clamps the three outputs low. After enable rises it
 holds the reset until the cells' rail is back near dvdd, so every wake-up
-starts from reset and gives the full wait before sample_en.
+starts from reset and gives the full wait before sample_en. The reset lets
+go 3.1 ns after enable rises at ff_hot and 8.7 ns at ss_cold (the switch and
+the routed cells alone, outside CI), so an enable edge that comes less than
+about that ahead of a clk rising edge delays bias_en by one cycle.
 
 6. Power-down
 =============
 
 In power-down every ground leg of the analog blocks is cut by an sg13_hv
 footer, the switches are open, the input nodes are clamped to vdd and the
-outputs are pulled to vdd. The table below gives the supply currents with the
-clock running. The dvdd parts sum to their total, and the clk net's charge is
-drawn by the driver of clk outside the block, so it is listed apart.
+outputs are pulled to vdd. The sequencer switch cuts the sequencer's cells
+from dvdd, empties their rail and clamps bias_en, sample_en and ready low.
+The powerdown testbench runs two decks with clk at 20 MHz, each with enable
+high from 100 ns to 1100 ns. The first is the macro with the sequencer
+co-simulated behind its switch and gives the mean vdd current from 8 to
+10 us after enable falls. The second is the switch with the routed cells on
+the kit's cell netlists and gives the mean dvdd current from 0.5 to 1 us
+after enable falls, when the rail has been empty for more than 0.4 us. The
+power-down row is the sum. The table below gives both parts, from the CI
+run of section 4 (four leaves extracted). The clk net's own charge is drawn
+by the driver of clk outside the macro and is not counted.
 
-======================================  ===========  ==========================================
-Current                                 Value        Run
-======================================  ===========  ==========================================
-vdd, ff_hot                             0.241 uA     powerdown testbench, CI run, four leaves
-dvdd of the routed sequencer            0.305 uA     flow power report, fast library corner
-of which the clock gate's CLK pin       0.276 uA     flow power report
-of which other switching                0.002 uA     flow power report
-of which leakage                        0.026 uA     flow power report
-clk net charge, outside the block       0.27 uA      flow power report
-======================================  ===========  ==========================================
+==================  ==========  ==========  ==========
+Corner              vdd (uA)    dvdd (uA)   Sum (uA)
+==================  ==========  ==========  ==========
+ff_hot              0.2406      0.0003      0.2409
+ff_hot_low_logic    0.2396      0.0004      0.2400
+==================  ==========  ==========  ==========
 
-The dvdd current is the routed sequencer's total power at 1.32 V and -40 C
-divided by 1.32 V, with the activity of a 10 us gate-level run in Icarus
-with enable low and clk at 20 MHz. Almost all of it is the internal power
-of the clock gate as its clock pin toggles, so the gate holds the sequencer
-under 1 uA. Most of the vdd current at ff_hot is gate tunnelling of the thin
-oxide on vb3, which is held at vss in power-down (design note 28).
+Most of the vdd current at ff_hot is gate tunnelling of the thin oxide on
+vb3, which is held at vss in power-down (design note 28). With the cells'
+rail empty, dvdd feeds only the thick-oxide devices of the switch. Without
+the switch the routed cells drew 0.957 uA from dvdd at ff_hot (design note
+42).
 
 7. Area
 =======
 
 The area of each drawn leaf, their sum and the area of the routed sequencer
 are listed below, from the bounding boxes that signoff reports in the CI
-run of 9b7918f.
+run of 8fdd267.
 
 ==============================  ======================  ===============
 Block                           Size                    Area

@@ -726,15 +726,17 @@ the thin-oxide cells and the rest comes with the clock, which in power-down
 reaches only the clock gate.
 
 The cells now take their supply through spice/sequencer_switch.spice, an
-sg13_hv header that is off while enable is low, with a drain on the rail,
-a reset held while enable is low and until the rail is back, and clamps on
-the three outputs. In the same testbench dvdd reads 0.4 nA and the total
-0.237 uA at ff_hot and 0.240 uA at ff_hot_low_logic (commit 5befe66), nearly
-all of it the vdd current of design note 28. Every wake-up now starts from
-reset once the rail is up, 13 ns after enable at ss_cold, so at ss_cold the
-first clk edge after enable is missed and the wake-up reads 508.75 ns in
-place of 458.75 ns. The settling margin counts from bias_en and does not
-move.
+sg13_hv header that is off while enable is low, with a drain that empties
+the rail, a reset held until the rail is back near dvdd, and clamps on the
+three outputs. dvdd then reads 0.3 nA and the total 0.241 uA at ff_hot and
+0.240 uA at ff_hot_low_logic (clean-clone CI run of 8fdd267), nearly all of
+it the vdd current of design note 28. Every wake-up starts from reset once
+the rail is up, 3.1 ns after enable at ff_hot and 8.7 ns at ss_cold (the
+switch and the cells alone), so an enable edge that comes less than about
+that ahead of a clk rising edge costs one more cycle. The wakeup testbench,
+whose enable rises about 10 ns ahead of a clk edge, still reads 458.75 ns
+at every corner, and its settling margin at ss_cold moved from 111.7 ns to
+116.2 ns.
 
 43. Transient stops at the switch's edges
 =========================================
@@ -756,7 +758,13 @@ and the cells alone and of the whole testbench found three causes.
   the reset from rst_n and the rail sense alone, the failing corners ran
   through.
 
-The rail capacitor is now an sg13_hv MOS gate, the deck keeps the default
-tolerance and the reset comes from rst_n and the rail sense. The testbench
-then runs at ff_hot, ff_hot_low_logic and the five crossings, in about 7
-minutes of CPU each in place of 72 s with the sequencer in co-simulation.
+The rail capacitor is now an sg13_hv MOS gate, the cells' deck keeps the
+default tolerance and the reset comes from rst_n and the rail sense. With
+the cells in the macro's deck a run still took 521 s of CPU at ff_hot, and
+the clean-clone CI run of 6bd16d8 took 111.5 CPU-minutes, because the cells
+were evaluated at every clock edge through 10 us of power-down. The cells
+now run in a deck of their own (benches/powerdown_cells.sp), 2.1 us long,
+beside the macro's deck with the sequencer co-simulated, and
+measurement/powerdown_bench.py adds the two currents. A run then takes
+197 s of CPU at ff_hot and runs through at ff_hot, ff_hot_low_logic and
+the five crossings (commit 8fdd267).

@@ -8,6 +8,7 @@ import subprocess
 from pathlib import Path
 
 from . import MeasurementError
+from .script import number_table
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -76,22 +77,15 @@ def run_ngspice(deck, folder, outputs=()):
 
 def figures(log, names):
     """The figures that a deck echoed as 'name = number', each exactly once."""
-    found = {}
-    for line in Path(log).read_text().splitlines():
+    log = Path(log)
+    if not log.is_file():
+        raise MeasurementError(f"{log}: file not found")
+    entries = []
+    for number, line in enumerate(log.read_text().splitlines(), start=1):
         match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise MeasurementError(f"{log}: {name} printed twice")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise MeasurementError(f"{log}: {name} is not a number: {text!r}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasurementError(f"{log}: no value for {', '.join(missing)}")
-    return found
+        if match and match.group(1) in names:
+            entries.append((number, *match.groups()))
+    return number_table(entries, names, log)
 
 
 def environment_value(name):

@@ -20,30 +20,39 @@ def run_folder(argv):
     return folder
 
 
+def number_table(entries, names, where):
+    """Finite numbers by key from (line number, key, text), each key once."""
+    values = {}
+    for number, key, text in entries:
+        if key in values:
+            raise MeasurementError(f"{where}:{number}: key {key} given twice")
+        try:
+            values[key] = float(text)
+        except ValueError:
+            raise MeasurementError(f"{where}:{number}: value of {key} is not a number: {text!r}")
+        if not math.isfinite(values[key]):
+            raise MeasurementError(f"{where}:{number}: value of {key} is not finite")
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{where}: missing keys {missing}")
+    return values
+
+
 def read_params(path, names, integers=()):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
-    values = {}
+    entries = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         tokens = line.split()
         if not tokens:
             continue
         if len(tokens) != 2:
             raise MeasurementError(f"{path}:{number}: expected 'key value', got {line!r}")
-        key, text = tokens
-        if key in values:
-            raise MeasurementError(f"{path}:{number}: key {key} given twice")
-        try:
-            values[key] = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: value of {key} is not a number: {text!r}")
-        if not math.isfinite(values[key]):
-            raise MeasurementError(f"{path}:{number}: value of {key} is not finite")
+        entries.append((number, *tokens))
 
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasurementError(f"{path}: missing keys {missing}")
+    values = number_table(entries, names, path)
     for name in integers:
         if values[name] != int(values[name]):
             raise MeasurementError(f"{path}: {name} = {values[name]} is not an integer")

@@ -6,7 +6,7 @@
 + vss
 
 * Every device is thick oxide on dvdd, which stays up in power-down, so the
-* switch itself leaks only picoamperes there.
+* switch itself draws under a nanoampere there.
 
 * ----------------------------------------------------------------------------
 * Sleep inverter

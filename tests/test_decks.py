@@ -51,19 +51,19 @@ def test_echoed_figures_are_read_and_measure_lines_are_not():
 
 
 def test_empty_echo_of_a_failed_measure_fails():
-    with pytest.raises(MeasurementError, match="no value for idd_ua"):
+    with pytest.raises(MeasurementError, match="missing keys \\['idd_ua'\\]"):
         figures(CASES / "powerdown_cells.log", ("idd_dvdd_ua", "idd_ua"))
 
 
 def test_missing_figure_fails():
-    with pytest.raises(MeasurementError, match="no value for supply_current"):
+    with pytest.raises(MeasurementError, match="missing keys \\['supply_current'\\]"):
         figures(CASES / "powerdown.log", ("idd_ua", "supply_current"))
 
 
 def test_figure_printed_twice_fails(tmp_path):
     log = tmp_path / "twice.log"
     log.write_text("idd_ua = 0.2\nidd_ua = 0.3\n")
-    with pytest.raises(MeasurementError, match="printed twice"):
+    with pytest.raises(MeasurementError, match="key idd_ua given twice"):
         figures(log, ("idd_ua",))
 
 
@@ -72,6 +72,18 @@ def test_garbled_figure_fails(tmp_path):
     log.write_text("idd_ua = 0.2u\n")
     with pytest.raises(MeasurementError, match="not a number"):
         figures(log, ("idd_ua",))
+
+
+def test_nan_figure_fails(tmp_path):
+    log = tmp_path / "nan.log"
+    log.write_text("idd_ua = nan\n")
+    with pytest.raises(MeasurementError, match="not finite"):
+        figures(log, ("idd_ua",))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="file not found"):
+        figures(tmp_path / "none.log", ("idd_ua",))
 
 
 # ----------------------------------------------------------------------------

@@ -79,7 +79,7 @@ Four leaves are drawn, each by one short KLayout script that places the
 kit's SG13_dev cells and wires them (layout/README.rst). Each holds both
 sides, because the match between the sides is what the layout is for. The
 GDS is built by `make layout` and never committed. Their bounding boxes are
-listed below, with the area figures of signoff in the CI run of 9b7918f.
+listed below, with the area figures of signoff in the CI run of 8fdd267.
 
 | Leaf | Size | Area |
 |---|---|---|
@@ -137,11 +137,13 @@ The cells take their supply from dvdd through spice/sequencer_switch.spice,
 an sg13_hv header that is off while enable is low. The switch then drains
 the cells' rail, holds their reset and clamps bias_en, sample_en and ready
 low, and it holds the reset after enable rises until the rail is back near
-dvdd. The powerdown testbench runs the routed netlist on the kit's cell
-netlists behind the switch, from its own dvdd source, with clk running at
-20 MHz. In power-down at ff_hot the sequencer then draws 0.4 nA from dvdd,
-and vdd and dvdd together draw 0.237 uA (CI run of section 2). The clk
-net's own charge is drawn by the driver of clk outside the macro.
+dvdd. The powerdown testbench runs two decks with clk at 20 MHz: the macro
+with the sequencer co-simulated behind its switch, for the vdd current, and
+the switch with the routed netlist on the kit's cell netlists, from its own
+dvdd source, for the dvdd current. Its row is the sum of the two. In
+power-down at ff_hot the sequencer draws 0.3 nA from dvdd, and vdd and dvdd
+together draw 0.241 uA (CI run of section 2). The clk net's own charge is
+drawn by the driver of clk outside the macro.
 
 ### 1.3 Real-number model
 
@@ -159,18 +161,14 @@ The datasheet (doc/datasheet.rst) gives every row at every corner, the
 wake-up timing, the area and the main curves. The short table below gives
 the specification's rows and the model and sequencer rows, from
 `signoff run` on the five configurations within `.ci/run` on a clean clone
-of commit 9b7918f (signoff 1.6c, 2026-12-25). Clean runs of the later
-commits 617a21e, 3bb3408, 7d1d1a4 and db87032, which changed the model's
-defaults, documents, one record target, two shared drawing primitives (with
-the same geometry) and the clean-up before extraction, gave the same figures
-within 0.011 dB and 0.001 %.
-Transistor figures come from
+of commit 8fdd267 (signoff 1.6c, 2026-12-26). Transistor figures come from
 ngspice with the four drawn leaves (input stage, sampled mirror, mirror
 output, TIA) from their extracted layouts (capacitance only, parallel
-fingers merged) and the bias distribution and clock driver as schematics
-("four leaves extracted"). Rows with mismatch run 5 fixed-seed samples a
-corner (offset: 30 at tt), and the worst sample is given. Noise is an
-ngspice estimate.
+fingers merged) and the bias distribution, the clock driver and the
+sequencer switch as schematics ("four leaves extracted"). The power-down
+row adds the routed sequencer on the kit's cell netlists. Rows with
+mismatch run 5 fixed-seed samples a corner (offset: 30 at tt), and the
+worst sample is given. Noise is an ngspice estimate.
 
 | Row | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -181,7 +179,7 @@ ngspice estimate.
 | Ripple error, 10 mV at 1 MHz | ≤ 0.4 µA | 0.048 µA | ss_cold | four leaves extracted |
 | Wake-up | ≤ 1000 ns | 458.75 ns | every corner | four leaves extracted |
 | Wake-up settling margin, design row | ≥ 50 ns | 95.2 ns | ss_hot | four leaves extracted |
-| Power-down current of vdd | ≤ 0.5 µA | 0.241 µA | ff_hot | four leaves extracted |
+| Power-down current, vdd and dvdd | ≤ 0.5 µA | 0.241 µA | ff_hot | four leaves extracted, sequencer cells on transistors |
 | Input excursion in power-down, design row | ≤ 100 mV | 14.0 mV | ss_hot | four leaves extracted |
 | Saturation margin, design row | ≥ 0 mV | 15.4 mV | ss_hot | four leaves extracted |
 | Active power | ≤ 5 mW | 3.46 mW | tt | four leaves extracted |
@@ -234,7 +232,10 @@ headroom testbench (doc/design_notes.rst, sections 32 and 41).
 Every row holds at every crossing of the specification's ranges in the
 crossing run of 9b7918f with the four leaves extracted, the least headroom
 being 2.1 mV and the least settling margin 67.6 ns, both at ff_hot_low
-(doc/corners.rst). The specification's own measurement of LU.b and the
+(doc/corners.rst). The powerdown and wakeup testbenches were run again at
+the crossings on 8fdd267 with the sequencer switch. The power-down current
+of vdd and dvdd reads 0.241 uA at most, and every wake-up row still
+holds. The specification's own measurement of LU.b and the
 wide-metal spacing rules and the offset design row stand in signoff/pending,
 and CI prints that list.
 
@@ -275,18 +276,23 @@ make test
 
 `.ci/run` installs the packages, builds the sequencer for co-simulation and
 as a routed netlist of cells, the four layouts and their extracted netlists,
-and runs `make test`. The whole run must stay at
-or under 100 CPU-minutes (user and system), because a project machine may
-have only 2 cores and a CI run over 120 minutes does not land. On a clean
-clone of db87032 with an empty HOME it took 64.1 CPU-minutes (3789 s user,
-59 s system) and 11.0 minutes wall (659 s) on 8 cores, as measured by
-`time`; clean runs of 9b7918f, 617a21e, 3bb3408 and 7d1d1a4 took 73.7, 75.6,
-71.1 and 67.7 CPU-minutes. The merge of each drawn device's fingers keeps the transient
-testbenches at their cost with the leaves as schematics: the THD testbench
-at tt without mismatch took 73 s of CPU with all four leaves extracted,
-against 111 s with only two leaves extracted one device a finger
-(doc/design_notes.rst, section 34). Most of the run is still the transient
-testbenches with mismatch, thd (25 runs) and ripple (20 runs).
+and runs `make test`. The whole run must stay at or under 100 CPU-minutes
+(user and system), because a project machine may have only 2 cores and a CI
+run over 120 minutes does not land. On a clean clone of 8fdd267 with an
+empty HOME it took 118.1 CPU-minutes (6965 s user, 120 s system) and 22.3
+minutes wall on 8 cores, as measured by `time`, which is over that limit.
+The machine ran slow that day: within the same hour the THD testbench at tt
+alone took 99.5 s of CPU, against 71.3 s on the same machine that morning
+and 73 s in earlier sessions, and a clean clone of f250ac4, the commit
+before the sequencer switch, took 100.2 CPU-minutes, with other
+simulations running beside it, against the 64.1 that it took when it
+landed. The switch's share is the powerdown testbench,
+about 200 s of CPU at each of its two corners in place of about 72 s, and
+the second run of the stock flow that writes the routed netlist, about
+80 s. The merge of each drawn device's fingers keeps the transient
+testbenches at their cost with the leaves as schematics (doc/design_notes.rst,
+section 34). Most of the run is the transient testbenches with mismatch,
+thd (25 runs) and ripple (20 runs).
 
 The targets below write records outside CI.
 
