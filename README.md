@@ -44,7 +44,7 @@ clk. The blocks are listed below, one file each.
 | bias_distribution | spice/bias_distribution.spice | bias lines from iref, vb3 from a replica of M4 under M3r, start-up boost and clamp timers, common-mode loop |
 | tia (drawn) | spice/tia.spice, layout/tia.py | two two-stage Miller OTAs, each with 5 kΩ rppd and 0.4 pF feedback, outputs pulled to vdd in power-down |
 | clock_driver | spice/clock_driver.spice | track = bias_en and (clk or not sample_en), thick-oxide |
-| sequencer_switch | spice/sequencer_switch.spice | thick-oxide header of the sequencer's cells on dvdd, rail drain, reset while enable is low, output clamps |
+| sequencer_switch | spice/sequencer_switch.spice | thick-oxide header of the sequencer's cells on dvdd, rail drain, reset until the rail is back, output clamps |
 | analog top | spice/nitcurrentsampler.spice | instances, the joins of every loop and the estimate of the wires between leaves |
 | wakeup_sequencer | rtl/wakeup_sequencer.sv | clock gate, enable synchroniser, wait counter |
 
@@ -161,7 +161,9 @@ The datasheet (doc/datasheet.rst) gives every row at every corner, the
 wake-up timing, the area and the main curves. The short table below gives
 the specification's rows and the model and sequencer rows, from
 `signoff run` on the five configurations within `.ci/run` on a clean clone
-of commit 8fdd267 (signoff 1.6c, 2026-12-26). Transistor figures come from
+of commit 8fdd267 (signoff 1.6c, 2026-12-26). A clean run of 4df3402, which
+changed documents and how the powerdown testbench reads its decks' figures,
+gave the same figures within 0.03 dB and 0.0002 %. Transistor figures come from
 ngspice with the four drawn leaves (input stage, sampled mirror, mirror
 output, TIA) from their extracted layouts (capacitance only, parallel
 fingers merged) and the bias distribution, the clock driver and the
@@ -236,8 +238,8 @@ being 2.1 mV and the least settling margin 67.6 ns, both at ff_hot_low
 the crossings on 8fdd267 with the sequencer switch. The power-down current
 of vdd and dvdd reads 0.241 uA at most, and every wake-up row still
 holds. The specification's own measurement of LU.b and the
-wide-metal spacing rules and the offset design row stand in signoff/pending,
-and CI prints that list.
+wide-metal spacing rules, the offset design row and the CPU time of the CI
+run (section 4) stand in signoff/pending, and CI prints that list.
 
 ## 3. Tools
 
@@ -278,13 +280,14 @@ make test
 as a routed netlist of cells, the four layouts and their extracted netlists,
 and runs `make test`. The whole run must stay at or under 100 CPU-minutes
 (user and system), because a project machine may have only 2 cores and a CI
-run over 120 minutes does not land. On a clean clone of 8fdd267 with an
-empty HOME it took 118.1 CPU-minutes (6965 s user, 120 s system) and 22.3
-minutes wall on 8 cores, as measured by `time`, which is over that limit.
-The machine ran slow that day: within the same hour the THD testbench at tt
-alone took 99.5 s of CPU, against 71.3 s on the same machine that morning
-and 73 s in earlier sessions, and a clean clone of f250ac4, the commit
-before the sequencer switch, took 100.2 CPU-minutes, with other
+run over 120 minutes does not land. On a clean clone of 4df3402 with an
+empty HOME it took 115.0 CPU-minutes (6782 s user, 116 s system) and 21.1
+minutes wall on 8 cores, as measured by `time`, and a clean clone of
+8fdd267 took 118.1. Both are over that limit, and signoff/pending lists it.
+The machine ran slow that day: within the same hours the THD testbench at
+tt alone took 88 to 100 s of CPU, against 71.3 s on the same machine that
+morning and 73 s in earlier sessions, and a clean clone of f250ac4, the
+commit before the sequencer switch, took 100.2 CPU-minutes, with other
 simulations running beside it, against the 64.1 that it took when it
 landed. The switch's share is the powerdown testbench,
 about 200 s of CPU at each of its two corners in place of about 72 s, and
