@@ -215,8 +215,9 @@ reads 70.7 ns or more over the five corners with the reference on and late
 When enable falls, bias_en, sample_en and ready fall with it at once, with
 the clock running or stopped. The sequencer switch then resets the cells,
 cuts their supply and clamps the three outputs low. After enable rises it
-holds the reset until the cells' rail is back near dvdd, so every wake-up
-starts from reset and gives the full wait before sample_en. The reset lets
+holds the reset until the cells' rail is back near dvdd, so a wake-up after
+enable has been low for 40 ns or more starts from reset and gives the full
+wait before sample_en. The reset lets
 go 3.1 ns after enable rises at ff_hot and 8.7 ns at ss_cold (the switch and
 the routed cells alone, outside CI), so an enable edge that comes less than
 about that ahead of a clk rising edge delays bias_en by one cycle.

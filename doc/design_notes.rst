@@ -730,10 +730,11 @@ sg13_hv header that is off while enable is low, with a drain that empties
 the rail, a reset held until the rail is back near dvdd, and clamps on the
 three outputs. dvdd then reads 0.3 nA and the total 0.241 uA at ff_hot and
 0.240 uA at ff_hot_low_logic (clean-clone CI run of 8fdd267), nearly all of
-it the vdd current of design note 28. Every wake-up starts from reset once
-the rail is up, 3.1 ns after enable at ff_hot and 8.7 ns at ss_cold (the
-switch and the cells alone), so an enable edge that comes less than about
-that ahead of a clk rising edge costs one more cycle. The wakeup testbench,
+it the vdd current of design note 28. A wake-up after enable has been low
+for 40 ns or more starts from reset once the rail is up, 3.1 ns after
+enable at ff_hot and 8.7 ns at ss_cold (the switch and the cells alone), so
+an enable edge that comes less than about that ahead of a clk rising edge
+costs one more cycle. The wakeup testbench,
 whose enable rises about 10 ns ahead of a clk edge, still reads 458.75 ns
 at every corner, and its settling margin at ss_cold moved from 111.7 ns to
 116.2 ns.

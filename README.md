@@ -55,8 +55,8 @@ a diode presets the trim line, and the input clamps let go once the top
 sources carry their current. The sequencer
 raises bias_en, then sample_en after max(wait_cycles, 6) cycles, then ready.
 All three fall with enable, with or without a clock. While enable is low the
-sequencer switch cuts the cells from dvdd and holds their reset, so every
-wake-up starts from reset.
+sequencer switch cuts the cells from dvdd and holds their reset, so a
+wake-up after enable has been low for 40 ns or more starts from reset.
 
 The pins of the macro are listed below.
 
